@@ -1,0 +1,60 @@
+* GLEQ reach: HOLD started at each end of its range, the two halves at opposite ends, then the loop from there
+* settling counts from 10 us, when HOLD is let go
+
+.include ../cells/gleq.spice
+.include driver.inc
+
+xdut vdd 0 vddd vag iref inp inn outp outn cmpp_a cmpn_a cmpp_b cmpn_b
++ up_a dn_a fast_a preset_a up_b dn_b fast_b preset_b gleq
+
+* bridge sensor
+rload outp outn 500
+cloadp outp 0 100p
+cloadn outn 0 100p
+
+* offset of half A's start from the preset; half B starts at the opposite end
+.param vdd=3.3 vddd=1.2 offset=0.3
+vsup vdd_s 0 pwl(0 0 2u {vdd})
+vsupd vddd_s 0 pwl(0 0 2u {vddd})
+vag vag_s 0 pwl(0 0 2u {vdd/2})
+vinp inp_s 0 pwl(0 0 2u {vdd/2})
+vinn inn_s 0 pwl(0 0 2u {vdd/2})
+iref vdd iref pwl(0 0 2u 10u)
+riref vdd iref 100meg
+vclk clk_s 0 sin({vddd/2} {vddd/2} 2meg)
+vrst rst_s 0 pwl(0 0 2u 0 2.001u {vddd})
+ven en_s 0 {vddd}
+vacq acq_s 0 {vddd}
+
+* bench start of HOLD: the preset level moved by the offset, held through a switch from the end of reset
+* (2 us) until 10 us; during reset the preset switch ties HOLD to the replica, which the force must not load
+bforce_a force_a 0 v = v(xdut.xa.rep) + {offset}
+bforce_b force_b 0 v = v(xdut.xb.rep) - {offset}
+vforce_on force_on 0 pwl(0 0 2.5u 0 2.501u 1 10u 1 10.001u 0)
+sforce_a xdut.xa.hold force_a force_on 0 bench_switch
+sforce_b xdut.xb.hold force_b force_on 0 bench_switch
+.model bench_switch sw vt=0.5 vh=0.1 ron=1k roff=1e15
+
+.save @n.xdut.xa.xout.xmp.nsg13_hv_pmos[ids] @n.xdut.xa.xout.xmn.nsg13_hv_nmos[ids]
++ @n.xdut.xb.xout.xmp.nsg13_hv_pmos[ids] @n.xdut.xb.xout.xmn.nsg13_hv_nmos[ids]
++ v(xdut.xa.hold) v(xdut.xb.hold)
+
+.control
+set wr_singlescale
+set wr_vecnames
+tran 50n 250u uic
+let iq_a = (abs(@n.xdut.xa.xout.xmp.nsg13_hv_pmos[ids]) + abs(@n.xdut.xa.xout.xmn.nsg13_hv_nmos[ids])) / 2
+let iq_b = (abs(@n.xdut.xb.xout.xmp.nsg13_hv_pmos[ids]) + abs(@n.xdut.xb.xout.xmn.nsg13_hv_nmos[ids])) / 2
+meas tran hold_a_start find v(xdut.xa.hold) at=9u
+meas tran hold_b_start find v(xdut.xb.hold) at=9u
+wrdata reach_a_high.txt iq_a iq_b
+alterparam offset = -0.3
+reset
+tran 50n 250u uic
+let iq_a = (abs(@n.xdut.xa.xout.xmp.nsg13_hv_pmos[ids]) + abs(@n.xdut.xa.xout.xmn.nsg13_hv_nmos[ids])) / 2
+let iq_b = (abs(@n.xdut.xb.xout.xmp.nsg13_hv_pmos[ids]) + abs(@n.xdut.xb.xout.xmn.nsg13_hv_nmos[ids])) / 2
+meas tran hold_a_low find v(xdut.xa.hold) at=9u
+meas tran hold_b_high find v(xdut.xb.hold) at=9u
+wrdata reach_a_low.txt iq_a iq_b
+.endc
+.end

@@ -1,0 +1,38 @@
+* GLEQ settle: supplies, VAG and IREF ramp in 10 us, reset released at 12 us, 300 us
+
+.include ../cells/gleq.spice
+.include driver.inc
+
+xdut vdd 0 vddd vag iref inp inn outp outn cmpp_a cmpn_a cmpp_b cmpn_b
++ up_a dn_a fast_a preset_a up_b dn_b fast_b preset_b gleq
+
+* bridge sensor
+rload outp outn 500
+cloadp outp 0 100p
+cloadn outn 0 100p
+
+.param vdd=3.3 vddd=1.2
+vsup vdd_s 0 pwl(0 0 10u {vdd})
+vsupd vddd_s 0 pwl(0 0 10u {vddd})
+vag vag_s 0 pwl(0 0 10u {vdd/2})
+vinp inp_s 0 pwl(0 0 10u {vdd/2})
+vinn inn_s 0 pwl(0 0 10u {vdd/2})
+iref vdd iref pwl(0 0 10u 10u)
+riref vdd iref 100meg
+vclk clk_s 0 sin({vddd/2} {vddd/2} 2meg)
+vrst rst_s 0 pwl(0 0 12u 0 12.001u {vddd})
+ven en_s 0 {vddd}
+vacq acq_s 0 {vddd}
+
+.save @n.xdut.xa.xout.xmp.nsg13_hv_pmos[ids] @n.xdut.xa.xout.xmn.nsg13_hv_nmos[ids]
++ @n.xdut.xb.xout.xmp.nsg13_hv_pmos[ids] @n.xdut.xb.xout.xmn.nsg13_hv_nmos[ids]
+
+.control
+tran 50n 300u uic
+let iq_a = (abs(@n.xdut.xa.xout.xmp.nsg13_hv_pmos[ids]) + abs(@n.xdut.xa.xout.xmn.nsg13_hv_nmos[ids])) / 2
+let iq_b = (abs(@n.xdut.xb.xout.xmp.nsg13_hv_pmos[ids]) + abs(@n.xdut.xb.xout.xmn.nsg13_hv_nmos[ids])) / 2
+set wr_singlescale
+set wr_vecnames
+wrdata settle_iq.txt iq_a iq_b
+.endc
+.end

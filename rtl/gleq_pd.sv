@@ -1,0 +1,140 @@
+// Phase detector of one half's quiescent-current loop, clocked at 2 MHz on VDDD.
+// cmpp and cmpn are 1 while the PMOS and NMOS sense currents exceed the reference.
+
+module gleq_pd #(
+    parameter int WaitClocks = 3,      // sample no earlier than 1.5 us after a pulse ends
+    parameter int AcqClocks  = 260     // acquisition ends 130 us after reset at the latest
+) (
+    input  logic clk,
+    input  logic rst_n,
+    input  logic en,
+    input  logic acq,
+    input  logic cmpp,
+    input  logic cmpn,
+    output logic up,
+    output logic dn,
+    output logic fast,
+    output logic preset
+);
+
+  typedef enum logic [2:0] {
+    GearFast = 3'd0,
+    Gear8    = 3'd1,
+    Gear4    = 3'd2,
+    Gear2    = 3'd3,
+    GearFine = 3'd4
+  } gear_t;
+
+  // reset: asserted at once, released on the clock
+  logic [1:0] reset_sync;
+  logic       reset_n;
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) reset_sync <= 2'b00;
+    else        reset_sync <= {reset_sync[0], 1'b1};
+  end
+  assign reset_n = reset_sync[1];
+
+  // comparator synchronisers
+  logic [1:0] cmpp_sync, cmpn_sync;
+
+  always_ff @(posedge clk or negedge reset_n) begin
+    if (!reset_n) begin
+      cmpp_sync <= 2'b00;
+      cmpn_sync <= 2'b00;
+    end else begin
+      cmpp_sync <= {cmpp_sync[0], cmpp};
+      cmpn_sync <= {cmpn_sync[0], cmpn};
+    end
+  end
+
+  // decision on the synchronised states
+  logic overlap, gap;
+  assign overlap = cmpp_sync[1] & cmpn_sync[1];
+  assign gap     = ~cmpp_sync[1] & ~cmpn_sync[1];
+
+  // The wait counts from the end of a pulse until the first stage has sampled WaitClocks
+  // later, plus one clock for the second stage.
+  localparam int WaitLoad = WaitClocks + 1;
+
+  gear_t      gear;
+  logic       pulsing;
+  logic [3:0] count;
+  logic       last_up, have_last;
+  logic [8:0] acq_timer;
+  logic       acq_over;
+  logic       decide_up, decide_dn, reversal;
+  logic [3:0] pulse_clocks;
+
+  assign acq_over  = (acq_timer == 9'(AcqClocks));
+  assign decide_up = en && !pulsing && count == 0 && gap;
+  assign decide_dn = en && !pulsing && count == 0 && overlap;
+  assign reversal  = have_last && ((decide_up && !last_up) || (decide_dn && last_up));
+
+  always_comb begin
+    case (gear)
+      Gear8:   pulse_clocks = 4'd8;
+      Gear4:   pulse_clocks = 4'd4;
+      Gear2:   pulse_clocks = 4'd2;
+      default: pulse_clocks = 4'd1;
+    endcase
+  end
+
+  always_ff @(posedge clk or negedge reset_n) begin
+    if (!reset_n) begin
+      preset    <= 1'b1;
+      up        <= 1'b0;
+      dn        <= 1'b0;
+      fast      <= 1'b0;
+      pulsing   <= 1'b0;
+      count     <= 4'(WaitLoad);
+      gear      <= GearFine;
+      have_last <= 1'b0;
+      last_up   <= 1'b0;
+      acq_timer <= '0;
+    end else begin
+      preset <= 1'b0;
+
+      // acquisition gear: chosen when preset ends, finished by the timer
+      if (preset) gear <= acq ? GearFast : GearFine;
+      else if (acq_over) gear <= GearFine;
+      if (!acq_over && !preset) acq_timer <= acq_timer + 9'd1;
+
+      if (pulsing) begin
+        if (count == 4'd1) begin
+          up      <= 1'b0;
+          dn      <= 1'b0;
+          fast    <= 1'b0;
+          pulsing <= 1'b0;
+          count   <= 4'(WaitLoad);
+        end else begin
+          count <= count - 4'd1;
+        end
+      end else if (count != 0) begin
+        if (en) count <= count - 4'd1;
+      end else if (decide_up || decide_dn) begin
+        // a reversal halves the step; a landing in the mixed band ends acquisition
+        if (reversal && gear != GearFine && !preset) gear <= gear_t'(gear + 3'd1);
+        up        <= decide_up;
+        dn        <= decide_dn;
+        fast      <= (gear == GearFast) && !reversal;
+        pulsing   <= 1'b1;
+        count     <= reversal && gear != GearFine ? next_clocks(gear) : pulse_clocks;
+        last_up   <= decide_up;
+        have_last <= 1'b1;
+      end else if (en && !preset) begin
+        gear <= GearFine;
+      end
+    end
+  end
+
+  function automatic logic [3:0] next_clocks(gear_t current);
+    case (current)
+      GearFast: return 4'd8;
+      Gear8:    return 4'd4;
+      Gear4:    return 4'd2;
+      default:  return 4'd1;
+    endcase
+  endfunction
+
+endmodule

@@ -1,0 +1,102 @@
+# Design failures
+
+Each entry is a failure met while designing GLEQ: what was seen, why, and what was changed.
+
+## Phase detector never left reset in co-simulation
+- Symptom: in the first co-simulation of gleq_pd_pair, PRESET stayed low from the start and pump pulses came
+  at the wrong times.
+- Cause: the Verilator shim of d_cosim maps the first bridge of a vector to its most significant bit, and the
+  deck listed the bridges least significant first, so RST_N was wired to a comparator input.
+- Fix: the benches list the bridges in the vector's own order, {ACQ, EN, RST_N, CLK, CMPN_B, CMPP_B, CMPN_A,
+  CMPP_A} in and {PRESET_B, FAST_B, DN_B, UP_B, PRESET_A, FAST_A, DN_A, UP_A} out (benches/driver.inc).
+
+## Co-simulation library written as a hidden file
+- Symptom: `ngspice vlnggen` finished without error but left no gleq_pd_pair.so.
+- Cause: vlnggen names the library after the first argument ending in .v; with SystemVerilog sources it
+  wrote `.so`. ngspice also takes the Verilator option --top-module as its own unless the arguments follow `--`.
+- Fix: the Makefile calls `ngspice -- vlnggen --top-module gleq_pd_pair ...` and renames the library.
+
+## Phase-margin bench read positive feedback with the half-load
+- Symptom: the loop gain of one half read -180 degrees and 20 dB at 1 kHz with its 250 ohm load.
+- Cause: the bench returned the load and the sense currents into the VAG pin, whose 10 ohm source impedance
+  also drives stage1's (+) input, so the load current fed back positively.
+- Fix: half-level benches return the load to an ideal vdd/2 source; the driver's benches load OUTP against
+  OUTN, as the bridge does.
+
+## Loop lag of the first compensation
+- Symptom: stage B with a gain near 1, Cc2 of 9.4 pF and no nulling resistors gave 42 degrees with 250 ohm, and
+  an estimated 6 to 8 us from a VCORR step to Iq.
+- Cause: VCORR reaches the output devices through ea_n's output pole, whose time constant grows with stage B's
+  gain and with Cc2.
+- Fix: stage B's gain lowered to about 0.1 (a 1.46 kohm load to VAG), Cc2 2.65 pF, nulling resistors on Cc1 and
+  Cc2; the lag is now 1.8 us at tt.
+
+## Stage A's mirror pole
+- Symptom: about 7 degrees of phase margin lost.
+- Cause: the NMOS mirror at L = 10 um and 5 uA put its pole at 4.5 MHz.
+- Fix: 10 uA a side at L = 8 um, pole about 8 MHz.
+
+## Output PMOS below its gm/ID
+- Symptom: 480u/0.5u gave gm/ID 12.8 at 200 uA, under the 13 that the output pole needs.
+- Fix: 600u/0.4u in 20 fingers.
+
+## Comparator references off by up to 1.5%
+- Symptom: two-finger reference copies put cmp_p's threshold 1.5% low and cmp_n's 0.4% high.
+- Cause: the copies' finger width differed from the bias diodes', and the model follows finger width.
+- Fix: one finger, as in the diodes.
+
+## Comparator edge stopped the simulator
+- Symptom: "timestep too small" at VAG on an output edge of cmp_p.
+- Cause: the switched hysteresis current dumped about 5 fC into the comparing node on a sub-ns edge.
+- Fix: the hysteresis current is steered between that node and a supply instead of switched.
+
+## Comparator leak at ff_cold
+- Symptom: cmp_n drew 2.2 uA more with its output high.
+- Cause: the first inverter's PMOS leaked with its input at the clamp limit.
+- Fix: L = 3 um in that inverter.
+
+## Comparators oscillated in their clamp state
+- Symptom: in the driver, cmp_p's comparing node swung 1 V at about 100 MHz whenever its sense current was below
+  10 uA, and its transient took 2,000 to 3,000 time steps a microsecond.
+- Cause: the clamp loop (gain stage, follower, input cascode) had two integrating nodes and the pole at the input,
+  which left no phase margin; the stand-in sense device of the block bench had hidden it, and a transient started
+  at an unstable operating point stays there.
+- Fix: a series RC (rppd and cap_cmim) from the gain stage's output to VSS, the gain stage at 4 uA, 150 fF on the
+  cascode's gate; cmp_n's sinking clamp widened to 6u/0.4u, which also cured its weakness at ss, -40 C.
+
+## Bias diode on the wrong node
+- Symptom: no operating point ("timestep too small") in gleq_bias.
+- Cause: the diode was drawn on nb, so nothing inside the cell tied the iref port.
+- Fix: the diode sits on iref, and nb is reached through the RC filter.
+
+## Charge pump steps drifted with HOLD
+- Symptom: the up/down ratio fell to 0.69 at HOLD = VAG.
+- Cause: the steered node (about 1 fF) swung between the dump level and HOLD at each pulse.
+- Fix: a unity-gain buffer drives the dump node to HOLD; the steps are flat to 1% over the range.
+
+## Shifter latch floated, then stuck
+- Symptom: 45 uA from VDD while VDDD was absent; once keepers were added, a latch stuck mid-rail at ss_cold
+  (128 uA).
+- Cause: nothing on the VDD side held the default-low node; then the 4u input NMOS could only pull its node to
+  mid-rail against the PMOS.
+- Fix: keepers (0.3u/4u), 6u input NMOS, cross-coupled PMOS at L = 1.2 um.
+
+## Shifter outputs that overlapped moved charge onto HOLD
+- Symptom: with one inverter per latch node, the fine up/down ratio over 30 seeds spread from 0.73 to 2.13.
+- Cause: each true/complement pair overlapped for about 2 ns, tying HOLD to the dump node, whose buffer offset is
+  about 7 mV sigma; an output pair overlapping at one edge and gapped at the other moved 0.68 fC a pulse.
+- Fix: a cross-coupled NOR pair on UP, DN and FAST, break-before-make at both edges (60 MOS a cell).
+
+## PB rail 2.4% high
+- Symptom: every PMOS source on PB, cmp_n's 10 uA reference among them, ran 2.4 to 2.7% high.
+- Cause: the NMOS copy feeding the PB diode sat at 2.39 V of drain voltage, the NB diode at 0.85 V.
+- Fix: a cascode (a stacked diode and its copy) holds that copy's drain at the NB diode's level; the charge pump's
+  and buffer's copy widths were retrimmed for it.
+
+## Operating point of the whole driver
+- Symptom: no operating point of the whole driver converged, even with every node's value from a settled
+  transient given as a nodeset; ngspice's transient fallback then ran from its sources' values at time zero.
+- Cause: Iq depends exponentially on the EAs' inputs (about 880 per volt at VCORR) through loops of very high
+  gain, and the kit's resistors add internal nodes that no nodeset reaches.
+- Fix: every bench starts from a supply ramp with uic, and the loop gain is measured in the time domain (tones
+  injected at a frozen, settled point) instead of by an AC analysis.
