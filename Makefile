@@ -16,7 +16,7 @@ all: cosim tables
 # the whole driver at typical: idle and THD figures, and the spectrum plot
 driver: venv cosim
 	$(SIGNOFF) sim signoff/gleq.toml idle thd --corner tt --samples 0
-	$(PYTHON) -m gleq.plots.spectrum build/signoff/gleq.sim.idle_thd --out build/thd_spectrum_tt.png
+	$(PYTHON) -m gleq.plots.spectrum build/signoff/gleq.sim.idle+thd --out build/thd_spectrum_tt.png
 
 # what CI runs
 test: venv cosim pytest signoff

@@ -35,6 +35,7 @@ rpd6 pd_dn_b dn_b 2k
 rpd7 pd_fast_b fast_b 2k
 rpd8 pd_preset_b preset_b 2k
 
-.model adc_vddd adc_bridge(in_low={0.3*vddd} in_high={0.7*vddd} rise_delay=10p fall_delay=10p)
+* 1 ns, about the input buffer of a standard cell; 10 ps edges stopped runs at comparator edges
+.model adc_vddd adc_bridge(in_low={0.3*vddd} in_high={0.7*vddd} rise_delay=1n fall_delay=1n)
 .model dac_vddd dac_bridge(out_low=0 out_high={vddd} t_rise=0.2n t_fall=0.2n)
 .model gleq_pd_pair d_cosim simulation="$ROOT/build/cosim/gleq_pd_pair.so"

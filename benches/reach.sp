@@ -23,7 +23,9 @@ iref vdd iref pwl(0 0 2u 10u)
 riref vdd iref 100meg
 vclk clk_s 0 sin({vddd/2} {vddd/2} 2meg)
 vrst rst_s 0 pwl(0 0 2u 0 2.001u {vddd})
-ven en_s 0 {vddd}
+* the detectors decide nothing (EN = 0) while HOLD is forced, so the loop starts at 10 us in its fast gear,
+* as after a preset that far off
+ven en_s 0 pwl(0 0 10u 0 10.001u {vddd})
 vacq acq_s 0 {vddd}
 
 * bench start of HOLD: the preset level moved by the offset, held through a switch from the end of reset

@@ -49,6 +49,19 @@ def test_cli_prints_the_slower_half(generated, capsys):
         assert float(printed["t_settle_us"]) == pytest.approx(2 + 30 * np.log(10), rel=2e-3)
 
 
+def test_cli_prints_each_halfs_final_value_in_order(generated, capsys):
+    # a half that never left its start is settled within its band; its final value shows it
+    t = np.linspace(0, 300e-6, 30001)
+    converged, stuck = exponential(t, 12e-6, 10e-6), np.full_like(t, 0.08e-6)
+    for first, second in ((converged, stuck), (stuck, converged)):
+        path = write_table(generated / "settle_iq.txt", {"time": t, "iq_a": first, "iq_b": second})
+        assert settle.main(["--file", str(path)]) == 0
+        lines = capsys.readouterr().out.strip().splitlines()
+        finals = [float(line.split(" = ")[1]) for line in lines if line.startswith("iq_final_ua")]
+        expected = [200.0, 0.08] if first is converged else [0.08, 200.0]
+        assert finals == pytest.approx(expected, rel=1e-3)
+
+
 def test_cli_takes_the_worst_of_several_runs(generated, capsys):
     t = np.linspace(0, 300e-6, 30001)
     fast, slow = exponential(t, 12e-6, 10e-6), exponential(t, 12e-6, 30e-6)

@@ -2,6 +2,8 @@
 
 For each half, the final value is the mean over the last `final_s` of the run; the half has
 settled from the last time its current lay outside +/- band of that value. The worst half counts.
+Each half's final value is printed too (iq_final_ua, once a half and run), since a half that never left
+its start also stays within its band: only the final value shows that it did not converge.
 """
 
 import argparse
@@ -73,13 +75,16 @@ def main(argv=None):
     names = args.halves.split(",")
     folder = args.folder or Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
-        times, ripples = [], []
+        times, ripples, finals = [], [], []
         for path in args.file:
             data = read_table(path if path.is_absolute() else folder / path, ["time", *names])
             times += [settle_time(data["time"], data[name], args.reference) for name in names]
             ripples += [ripple_pct(data["time"], data[name]) for name in names]
+            finals += [final_value(data["time"], data[name], 20e-6) for name in names]
         print(f"t_settle_us = {worst(times) * 1e6:.2f}")
         print(f"iq_ripple_pct = {worst(ripples):.2f}")
+        for final in finals:
+            print(f"iq_final_ua = {final * 1e6:.3f}")
     except MeasureError as error:
         print(f"error: {error}")
         return 1

@@ -36,6 +36,15 @@ def read_table(path, columns):
     data = np.array(rows)
     if not np.all(np.isfinite(data)):
         raise MeasureError(f"{path}: holds nan or inf")
+    step = np.diff(data[:, 0])
+    if np.any(step < 0):
+        row = int(np.nonzero(step < 0)[0][0]) + 3
+        raise MeasureError(f"{path}:{row}: the scale runs backwards")
+    # wrdata prints numdgt digits, so steps far below the last digit repeat a time; the last sample of each
+    # repeated time is kept
+    data = data[np.append(step > 0, True)]
+    if len(data) < 2:
+        raise MeasureError(f"{path}: fewer than two distinct times")
     return {name: data[:, header.index(name)] for name in columns}
 
 

@@ -59,8 +59,8 @@ Each entry is a failure met while designing GLEQ: what was seen, why, and what w
 - Symptom: in the driver, cmp_p's comparing node swung 1 V at about 100 MHz whenever its sense current was below
   10 uA, and its transient took 2,000 to 3,000 time steps a microsecond.
 - Cause: the clamp loop (gain stage, follower, input cascode) had two integrating nodes and the pole at the input,
-  which left no phase margin; the stand-in sense device of the block bench had hidden it, and a transient started
-  at an unstable operating point stays there.
+  which left no phase margin. The block bench had not shown it: a transient started at an unstable operating
+  point can stay there.
 - Fix: a series RC (rppd and cap_cmim) from the gain stage's output to VSS, the gain stage at 4 uA, 150 fF on the
   cascode's gate; cmp_n's sinking clamp widened to 6u/0.4u, which also cured its weakness at ss, -40 C.
 
@@ -100,3 +100,19 @@ Each entry is a failure met while designing GLEQ: what was seen, why, and what w
   gain, and the kit's resistors add internal nodes that no nodeset reaches.
 - Fix: every bench starts from a supply ramp with uic, and the loop gain is measured in the time domain (tones
   injected at a frozen, settled point) instead of by an AC analysis.
+
+## Phase-margin bench stopped at a comparator edge
+- Symptom: "timestep too small" at 160 us in the pm bench, with xtrtol = 3; idle, settle and thd ran.
+- Cause: the digital input bridge switched in 10 ps, so an edge of a comparator output forced sub-picosecond
+  steps on the analog side while the injected tones kept every node moving.
+- Fix: the bridge's input delay is 1 ns, about that of a standard cell's input buffer (benches/driver.inc). The
+  pm bench still stopped, at 190 us; it runs with trtol = 1 (15 minutes at tt against 5 for 175 us at 3).
+
+## A half started low never converged, and the settling figure passed it
+- Symptom: in the reach bench at tt, the half started 0.3 V below its preset stayed at 0.08 uA for 250 us, yet
+  t_settle_us read 131 us: a current that never moves is within 5% of its own final value.
+- Cause: the detectors ran while the bench forced HOLD (from 2.5 to 10 us); the start-up overshoot (6 mA at
+  2.4 us) gave a DN decision, the forced low start an UP, and that reversal halved the fast step to 4 mV of
+  fine current per 6 us. The measurement judged the time alone.
+- Fix: EN = 0 while HOLD is forced, so the loop starts in its fast gear at 10 us; the settling measurement also
+  prints each half's final current (iq_final_ua), which the row reach_iq holds to 160 to 240 uA.
