@@ -98,7 +98,7 @@ Second review
    * - S2
      - Acquisition can land in the mixed band with the fast step still armed; a later droop then fires an 8 mV step and Iq jumps to about 275 uA.
      - major
-     - The step falls to fine at the first mixed decision, and at the latest 130 us after reset.
+     - The step falls to fine 130 us after reset, whether or not a reversal has occurred; a mixed decision gives no pulse. (Falling to fine at the first mixed decision as well was built and removed: while the main loop rings at a very low Iq, mixed states also occur far from the target.)
      - Logic bench (pending): a landing in the mixed band followed by droop.
    * - S3
      - The extracted core never returns to the driver's benches, so a layout that lowers the output pole or shifts Iq ships unseen.

@@ -96,7 +96,7 @@ module gleq_pd #(
       preset <= 1'b0;
 
       // acquisition gear: chosen when preset ends, finished by the timer
-      if (preset) gear <= acq ? GearFast : GearFine;
+      if (preset) gear <= gear_t'(acq ? GearFast : GearFine);
       else if (acq_over) gear <= GearFine;
       if (!acq_over && !preset) acq_timer <= acq_timer + 9'd1;
 
@@ -113,7 +113,7 @@ module gleq_pd #(
       end else if (count != 0) begin
         if (en) count <= count - 4'd1;
       end else if (decide_up || decide_dn) begin
-        // a reversal halves the step; a landing in the mixed band ends acquisition
+        // a reversal halves the step
         if (reversal && gear != GearFine && !preset) gear <= gear_t'(gear + 3'd1);
         up        <= decide_up;
         dn        <= decide_dn;
@@ -122,9 +122,10 @@ module gleq_pd #(
         count     <= reversal && gear != GearFine ? next_clocks(gear) : pulse_clocks;
         last_up   <= decide_up;
         have_last <= 1'b1;
-      end else if (en && !preset) begin
-        gear <= GearFine;
       end
+      // A mixed decision (one current above its reference, one below) gives no pulse and leaves the gear:
+      // while the main loop rings at a very low Iq, mixed states also occur far from the target. The timer
+      // ends acquisition instead, so a landing in the mixed band cannot keep the fast step past 130 us.
     end
   end
 

@@ -101,12 +101,17 @@ Each entry is a failure met while designing GLEQ: what was seen, why, and what w
 - Fix: every bench starts from a supply ramp with uic, and the loop gain is measured in the time domain (tones
   injected at a frozen, settled point) instead of by an AC analysis.
 
-## Phase-margin bench stopped at a comparator edge
-- Symptom: "timestep too small" at 160 us in the pm bench, with xtrtol = 3; idle, settle and thd ran.
-- Cause: the digital input bridge switched in 10 ps, so an edge of a comparator output forced sub-picosecond
-  steps on the analog side while the injected tones kept every node moving.
-- Fix: the bridge's input delay is 1 ns, about that of a standard cell's input buffer (benches/driver.inc). The
-  pm bench still stopped, at 190 us; it runs with trtol = 1 (15 minutes at tt against 5 for 175 us at 3).
+## Runs stopped with "timestep too small" in co-simulation
+- Symptom: the pm bench stopped at 160 us at tt; in a whole run with xtrtol = 3, 8 of the 30 idle mismatch
+  samples, idle at ff_cold, thd at ss_cold and settle at ff_cold stopped too, at random-looking times, with
+  "cause unrecorded" or "trouble with node up_a" (a detector output). A run that stopped could run through with
+  another stop time, so the fault is chaotic, not a place in the circuit.
+- Cause: not proven. ngspice reports "XSPICE time is behind vtime": d_cosim has run the detectors ahead and
+  can't step back when the analog solver rejects a step, so an output event can land where the solver has
+  already been. The digital input bridge also switched in 10 ps.
+- Fix: the input bridge switches in 1 ns, the detectors' outputs change 100 ns after the clock (d_cosim delay),
+  and trtol is 1 (xtrtol). Mismatch sample 3, which stopped at trtol 1 with d_cosim's default output delay
+  (twice: once as it was, once with 20 fF more on the detector outputs), ran through with 100 ns. Whatever still stops in the whole run is listed in signoff/pending.
 
 ## A half started low never converged, and the settling figure passed it
 - Symptom: in the reach bench at tt, the half started 0.3 V below its preset stayed at 0.08 uA for 250 us, yet
@@ -116,3 +121,13 @@ Each entry is a failure met while designing GLEQ: what was seen, why, and what w
   fine current per 6 us. The measurement judged the time alone.
 - Fix: EN = 0 while HOLD is forced, so the loop starts in its fast gear at 10 us; the settling measurement also
   prints each half's final current (iq_final_ua), which the row reach_iq holds to 160 to 240 uA.
+
+## A mismatch sample stayed at 5.6 uA
+- Symptom: in the 30-sample idle run at tt (xtrtol 3), sample 3's half A ended at 5.6 uA; its open-loop Iq was
+  1.9 uA.
+- Cause: at about 1.5 uA the main loop rang (the NMOS at 217 uA while the PMOS carried 4 nA, then the reverse),
+  so cmp_n was high now and then; the detector took the first mixed decision as a landing and fell to the fine
+  step, 0.5 mV per 2.5 us, which needs about 800 us to cover the rest.
+- Fix: a mixed decision gives no pulse and leaves the gear; acquisition still ends at 130 us after reset, which
+  also keeps a landing in the mixed band from firing a fast step later. The ringing at Iq/100 itself is the
+  main loop's stability below Iq/10 (review R12), open for the corners milestone.
