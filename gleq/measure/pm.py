@@ -17,7 +17,7 @@ from pathlib import Path
 import numpy as np
 
 from gleq.measure.thd import harmonics
-from gleq.measure.waveform import MeasureError, read_table
+from gleq.measure.waveform import MeasureError, guarded, read_table
 
 BASE = 50e3
 OBSERVE = 20e-6
@@ -105,7 +105,8 @@ def main(argv=None):
     parser.add_argument("--file", type=Path, default=Path(os.environ.get("SIGNOFF_DIR", ".")) / "pm_wave.txt")
     args = parser.parse_args(argv)
     columns = ["time", "v(outp)", "v(outn)", "v(fb_a)", "v(fb_b)", "ip_a", "ip_b", "v(ref_a)", "v(ref_b)"]
-    try:
+
+    def body():
         data = read_table(args.file, columns)
         unity = []
         for case in WINDOWS:
@@ -116,10 +117,8 @@ def main(argv=None):
                 print(f"ugf_{half}_{case}_mhz = {crossing / 1e6:.4f}")
                 unity.append(crossing)
         print(f"ugf_mhz = {max(unity) / 1e6:.4f}")
-    except MeasureError as error:
-        print(f"error: {error}")
-        return 1
-    return 0
+
+    return guarded(body)
 
 
 if __name__ == "__main__":

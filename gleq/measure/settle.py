@@ -13,7 +13,7 @@ from pathlib import Path
 
 import numpy as np
 
-from gleq.measure.waveform import MeasureError, check_series, check_time, read_table
+from gleq.measure.waveform import MeasureError, check_series, check_time, guarded, read_table
 
 
 def final_value(t, current, final_s):
@@ -74,7 +74,8 @@ def main(argv=None):
     args = parser.parse_args(argv)
     names = args.halves.split(",")
     folder = args.folder or Path(os.environ.get("SIGNOFF_DIR", "."))
-    try:
+
+    def body():
         times, ripples, finals = [], [], []
         for path in args.file:
             data = read_table(path if path.is_absolute() else folder / path, ["time", *names])
@@ -85,10 +86,8 @@ def main(argv=None):
         print(f"iq_ripple_pct = {worst(ripples):.2f}")
         for final in finals:
             print(f"iq_final_ua = {final * 1e6:.3f}")
-    except MeasureError as error:
-        print(f"error: {error}")
-        return 1
-    return 0
+
+    return guarded(body)
 
 
 if __name__ == "__main__":

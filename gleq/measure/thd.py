@@ -12,7 +12,7 @@ from pathlib import Path
 
 import numpy as np
 
-from gleq.measure.waveform import MeasureError, read_table, window
+from gleq.measure.waveform import MeasureError, guarded, read_table, window
 
 POINTS = 4096
 
@@ -59,15 +59,14 @@ def main(argv=None):
     start = args.start if args.start is not None else 1 / args.f0
     out_p, out_n = args.out.split(",")
     in_p, in_n = args.inputs.split(",")
-    try:
+
+    def body():
         data = read_table(args.file, ["time", out_p, out_n, in_p, in_n])
         out = data[out_p] - data[out_n]
         print(f"thd_dbc = {thd_dbc(data['time'], out, args.f0, start):.3f}")
         print(f"gain = {gain(data['time'], out, data[in_p] - data[in_n], args.f0, start):.5f}")
-    except MeasureError as error:
-        print(f"error: {error}")
-        return 1
-    return 0
+
+    return guarded(body)
 
 
 if __name__ == "__main__":

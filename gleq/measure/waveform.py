@@ -83,3 +83,13 @@ def window(t, values, start, stop, points):
         raise MeasureError(f"a gap of {largest_gap:.3g} s between samples in the window")
     grid = start + (stop - start) * np.arange(points) / points
     return grid, np.interp(grid, t, values)
+
+
+def guarded(body):
+    """Runs a measurement's printing body: 0 when it ran, 1 with an 'error:' line when it could not."""
+    try:
+        body()
+    except MeasureError as error:
+        print(f"error: {error}")
+        return 1
+    return 0
