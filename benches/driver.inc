@@ -38,8 +38,4 @@ rpd8 pd_preset_b preset_b 2k
 * 1 ns, about the input buffer of a standard cell; 10 ps edges stopped runs at comparator edges
 .model adc_vddd adc_bridge(in_low={0.3*vddd} in_high={0.7*vddd} rise_delay=1n fall_delay=1n)
 .model dac_vddd dac_bridge(out_low=0 out_high={vddd} t_rise=0.2n t_fall=0.2n)
-* The detectors' outputs change 100 ns after the clock. d_cosim can't step back when the analog solver rejects
-* a step ("XSPICE time is behind vtime"), and with its default delay runs stopped with "timestep too small" near
-* detector edges; 100 ns is longer than the longest step of any bench (50 ns), and the loop's decisions
-* are 3 us apart, so it costs the loop nothing.
-.model gleq_pd_pair d_cosim simulation="$ROOT/build/cosim/gleq_pd_pair.so" delay=100n
+.model gleq_pd_pair d_cosim simulation="$ROOT/build/cosim/gleq_pd_pair.so"

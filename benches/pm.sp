@@ -60,6 +60,8 @@ rref_b ref_b 0 1k
 + @n.xb.xout.xmp.nsg13_hv_pmos[ids] @n.xb.xout.xmn.nsg13_hv_nmos[ids]
 
 .control
+* trtol 1 in this bench: with the configuration's 3 (xtrtol), it stopped with "timestep too small" at tt
+option trtol=1
 tran 10n 270u uic
 let iq_a = (abs(@n.xa.xout.xmp.nsg13_hv_pmos[ids]) + abs(@n.xa.xout.xmn.nsg13_hv_nmos[ids])) / 2
 let iq_b = (abs(@n.xb.xout.xmp.nsg13_hv_pmos[ids]) + abs(@n.xb.xout.xmn.nsg13_hv_nmos[ids])) / 2

@@ -101,17 +101,21 @@ Each entry is a failure met while designing GLEQ: what was seen, why, and what w
 - Fix: every bench starts from a supply ramp with uic, and the loop gain is measured in the time domain (tones
   injected at a frozen, settled point) instead of by an AC analysis.
 
-## Runs stopped with "timestep too small" in co-simulation
-- Symptom: the pm bench stopped at 160 us at tt; in a whole run with xtrtol = 3, 8 of the 30 idle mismatch
-  samples, idle at ff_cold, thd at ss_cold and settle at ff_cold stopped too, at random-looking times, with
-  "cause unrecorded" or "trouble with node up_a" (a detector output). A run that stopped could run through with
-  another stop time, so the fault is chaotic, not a place in the circuit.
-- Cause: not proven. ngspice reports "XSPICE time is behind vtime": d_cosim has run the detectors ahead and
-  can't step back when the analog solver rejects a step, so an output event can land where the solver has
-  already been. The digital input bridge also switched in 10 ps.
-- Fix: the input bridge switches in 1 ns, the detectors' outputs change 100 ns after the clock (d_cosim delay),
-  and trtol is 1 (xtrtol). Mismatch sample 3, which stopped at trtol 1 with d_cosim's default output delay
-  (twice: once as it was, once with 20 fF more on the detector outputs), ran through with 100 ns. Whatever still stops in the whole run is listed in signoff/pending.
+## Runs stopped with "timestep too small" in co-simulation (open)
+- Symptom: the pm bench stopped at 160 us at tt. In a whole run with xtrtol = 3, 8 of the 30 idle mismatch
+  samples, idle at ff_cold, thd at ss_cold and settle at ff_cold stopped too, with "cause unrecorded" or
+  "trouble with node" at a detector output (up_a, dn_a), a comparator's output stage (xcmpp.z2) or a supply.
+  A run that stops does so again at the same time (ss_cold idle: 38.6472 us twice); a change elsewhere in the
+  deck, even its stop time, moves or removes the stop, so the stops look random across runs.
+- Cause: not found. The stops sit at digital events: a detector output edge or a comparator edge crossing the
+  input bridge. d_cosim can't step back when the analog solver rejects a step ("XSPICE time is behind vtime").
+- Tried: trtol 1 (xtrtol) stopped mismatch sample 3, which ran at 3; trtol 1 with a d_cosim output delay of
+  100 ns stopped about half the mismatch samples, and thd and pm at tt, mostly at detector outputs. On that
+  ss_cold idle run, detector output edges of 1 ns instead of 0.2 ns left the stop where it was, and 20 fF more
+  on the detector outputs moved it 13 us later.
+- Kept: the input bridge switches in 1 ns (with 10 ps, pm stopped at 160 us), xtrtol = 3, and trtol 1 in the pm
+  deck, which ran through at tt with it. What still stops is listed in signoff/pending; a run that stops gives
+  no figure and fails its row.
 
 ## A half started low never converged, and the settling figure passed it
 - Symptom: in the reach bench at tt, the half started 0.3 V below its preset stayed at 0.08 uA for 250 us, yet
