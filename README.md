@@ -36,10 +36,57 @@ The comparators end on VDDD, so there is no down-shifter (gleq_lsd).
 Schematic netlists (cells/*.spice, levels cells/gleq_half.spice and cells/gleq.spice), IHP SG13G2 models,
 ngspice with the phase detector co-simulated. Each figure is printed by the bench named, with the command shown.
 
-RESULTS_TABLE
+Typical corner (tt: 3.3 V, 27 C, VDDD 1.2 V), made by
+`signoff sim signoff/gleq.toml idle thd settle pm reach --corner tt --samples 0`:
 
-The spectrum of the THD run is plotted by `make driver` to build/thd_spectrum_tt.png; docs/thd_spectrum_tt.png
-is a copy of that plot from the run named in the table.
+| row (limit) | figure at tt | bench |
+|---|---|---|
+| iq, Iq of each output stage (160 to 240 uA) | 199.32 uA, both halves | idle |
+| iq_open_mc, open-loop Iq beside it (printed only) | 269.5 uA, both halves | idle |
+| power (at most 6 mW) | 2.125 mW | idle |
+| hold_v, each half's settled HOLD | 0.897 V | idle |
+| thd, 10 kHz, 3 Vpp differential (at most -60 dBc; stretch -70) | -79.75 dBc | thd |
+| gain_tt (1.4058 to 1.4342) and gain (1.3916 to 1.4484) | 1.42091 | thd |
+| pm, each half with its load (at least 55 deg) | 64.6 to 71.5 deg (500 ohm load: 67.2, 64.6; without: 71.0, 71.5) | pm |
+| ugf_mhz, unity-gain frequency of the loop | 1.00 to 1.22 MHz | pm |
+| iq_op_ua, Iq where the loop gain is measured | 200.03 uA (idle part of the same run: 200.03 uA) | pm |
+| settle, Iq within 5% after the supply ramp (at most 200 us) | 16.99 us; ripple 0.00% | settle |
+| reach, from HOLD 0.3 V above and below its preset (project row, at most 200 us) | 134.95 us; final Iq 199.28 to 201.48 uA | reach |
+
+Every corner and the 30-sample mismatch run, made by `signoff run signoff/gleq.toml` (what CI runs):
+
+| figure | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| iq (uA), both halves | 199.32 | 203.31 | 202.03 | run stops at 30.3 us |
+| open-loop Iq at the preset (uA) | 269.5 | 336.2 | 319.5 | 229.9 |
+| hold_v (V) | 0.897 | 0.854 | 0.700 | run stops |
+| thd (dBc) | -79.75 | -74.07 | run stops at 72.3 us | -84.43 |
+| gain | 1.42091 | 1.42090 | run stops | 1.42093 |
+| pm, worst of the four (deg) | 64.60 | 64.54 | 75.66 | 66.10 |
+| ugf_mhz | 1.22 | 0.86 | 1.53 | 1.75 |
+| iq_op_ua (uA) | 200.03 | 202.85 | 202.25 | 200.46 |
+| settle (us) | 16.99 | 19.16 | run stops at 63.3 us | run stops at 9.4 us |
+| reach (us); final Iq (uA) | 134.95; 199.3 to 201.5 | 176.39; 199.5 to 201.9 | not asked | not asked |
+
+Mismatch, 30 fixed-seed samples at tt (idle): 7 runs stop (samples 9, 12, 18, 25, 26, 27, 30); the 23 that ran
+give Iq 188.2 to 220.3 uA (rows iq_mc, 160 to 240), offset -3.79 to 4.65 mV (offset_mc, +/-20 mV) and an
+open-loop Iq of 0.095 uA to 2.87 mA. "Run stops" is ngspice ending the run with "timestep too small" (see Known
+problems); such a row has no figure and stands in signoff/pending.
+
+The spectrum of the THD run is plotted by `make driver` to build/thd_spectrum_tt.png. docs/thd_spectrum_tt.png
+was made by gleq/plots/spectrum.py from the tt run above:
+`python -m gleq.plots.spectrum build/signoff/gleq.sim.idle+thd+settle+pm+reach --out docs/thd_spectrum_tt.png`.
+
+![THD spectrum at tt](docs/thd_spectrum_tt.png)
+
+## Known problems
+
+- Co-simulated runs stop now and then with "timestep too small" at a digital event (a detector output edge or
+  a comparator edge at the bridges). A run that stops does so again at the same time, and a change anywhere
+  in the deck moves or removes its stop. The runs that stop give no figure; their rows stand in
+  signoff/pending, and docs/failures.md lists what was tried.
+- The open-loop Iq (the preset) spreads from 0.1 uA to 3 mA over mismatch; the loop brings every sample that
+  ran to 188 to 221 uA, but at about 1.5 uA the main loop rings (review R12, open).
 
 ## Set-up and use
 

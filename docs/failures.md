@@ -114,8 +114,9 @@ Each entry is a failure met while designing GLEQ: what was seen, why, and what w
   ss_cold idle run, detector output edges of 1 ns instead of 0.2 ns left the stop where it was, and 20 fF more
   on the detector outputs moved it 13 us later.
 - Kept: the input bridge switches in 1 ns (with 10 ps, pm stopped at 160 us), xtrtol = 3, and trtol 1 in the pm
-  deck, which ran through at tt with it. What still stops is listed in signoff/pending; a run that stops gives
-  no figure and fails its row.
+  deck, which ran through at tt with it. In the whole run of .ci/run on a clean clone, 7 of the 30 idle mismatch
+  samples, idle at ff_cold, thd at ss_cold and settle at ff_cold and ss_cold still stop; each is listed in
+  signoff/pending, since a run that stops gives no figure and fails its row.
 
 ## A half started low never converged, and the settling figure passed it
 - Symptom: in the reach bench at tt, the half started 0.3 V below its preset stayed at 0.08 uA for 250 us, yet
