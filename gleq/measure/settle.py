@@ -15,6 +15,9 @@ import numpy as np
 
 from gleq.measure.waveform import MeasureError, check_series, check_time, guarded, read_table
 
+# the final window: the mean of the run's last 20 us is its final value
+FINAL_S = 20e-6
+
 
 def final_value(t, current, final_s):
     t = check_time(t)
@@ -26,7 +29,7 @@ def final_value(t, current, final_s):
     return np.trapezoid(current[tail], t[tail]) / (t[tail][-1] - t[tail][0])
 
 
-def settle_time(t, current, reference, band=0.05, final_s=20e-6):
+def settle_time(t, current, reference, band=0.05, final_s=FINAL_S):
     """Seconds from `reference` until the current stays within +/- band of its final value."""
     t = check_time(t)
     current = check_series(t, current, "current")
@@ -48,7 +51,7 @@ def settle_time(t, current, reference, band=0.05, final_s=20e-6):
     return max(0.0, crossing - reference)
 
 
-def ripple_pct(t, current, final_s=20e-6):
+def ripple_pct(t, current, final_s=FINAL_S):
     """Half the peak-to-peak current over the final window, in percent of its mean."""
     t = check_time(t)
     current = check_series(t, current, "current")
@@ -81,7 +84,7 @@ def main(argv=None):
             data = read_table(path if path.is_absolute() else folder / path, ["time", *names])
             times += [settle_time(data["time"], data[name], args.reference) for name in names]
             ripples += [ripple_pct(data["time"], data[name]) for name in names]
-            finals += [final_value(data["time"], data[name], 20e-6) for name in names]
+            finals += [final_value(data["time"], data[name], FINAL_S) for name in names]
         print(f"t_settle_us = {worst(times) * 1e6:.2f}")
         print(f"iq_ripple_pct = {worst(ripples):.2f}")
         for final in finals:
