@@ -39,3 +39,10 @@ rpd8 pd_preset_b preset_b 2k
 .model adc_vddd adc_bridge(in_low={0.3*vddd} in_high={0.7*vddd} rise_delay=1n fall_delay=1n)
 .model dac_vddd dac_bridge(out_low=0 out_high={vddd} t_rise=0.2n t_fall=0.2n)
 .model gleq_pd_pair d_cosim simulation="$ROOT/build/cosim/gleq_pd_pair.so"
+
+* output-stage supply pins, joined to the supplies through 0 V sources that read each half's Iq:
+* the mean of the two currents, less the sense device's 1/21 share of each
+vdo_a vdd vddo_a 0
+vso_a vsso_a 0 0
+vdo_b vdd vddo_b 0
+vso_b vsso_b 0 0

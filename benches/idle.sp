@@ -4,7 +4,7 @@
 .include driver.inc
 
 xdut vdd 0 vddd vag iref inp inn outp outn cmpp_a cmpn_a cmpp_b cmpn_b
-+ up_a dn_a fast_a preset_a up_b dn_b fast_b preset_b gleq
++ up_a dn_a fast_a preset_a up_b dn_b fast_b preset_b vddo_a vsso_a vddo_b vsso_b gleq
 
 * bridge sensor
 rload outp outn 500
@@ -26,13 +26,12 @@ ven en_s 0 {vddd}
 vacq acq_s 0 {vddd}
 
 .save v(outp) v(outn) v(vdd_s) v(vddd_s) v(xdut.xa.hold) v(xdut.xb.hold) i(vsup) i(vsupd)
-+ @n.xdut.xa.xout.xmp.nsg13_hv_pmos[ids] @n.xdut.xa.xout.xmn.nsg13_hv_nmos[ids]
-+ @n.xdut.xb.xout.xmp.nsg13_hv_pmos[ids] @n.xdut.xb.xout.xmn.nsg13_hv_nmos[ids]
++ i(vdo_a) i(vso_a) i(vdo_b) i(vso_b)
 
 .control
 tran 50n 160u uic
-let iq_a = (abs(@n.xdut.xa.xout.xmp.nsg13_hv_pmos[ids]) + abs(@n.xdut.xa.xout.xmn.nsg13_hv_nmos[ids])) / 2
-let iq_b = (abs(@n.xdut.xb.xout.xmp.nsg13_hv_pmos[ids]) + abs(@n.xdut.xb.xout.xmn.nsg13_hv_nmos[ids])) / 2
+let iq_a = (i(vdo_a) + i(vso_a)) * 10 / 21
+let iq_b = (i(vdo_b) + i(vso_b)) * 10 / 21
 let vos = v(outp) - v(outn)
 let p_supply = -i(vsup) * v(vdd_s) - i(vsupd) * v(vddd_s)
 meas tran iq_a_avg avg iq_a from=140u to=160u

@@ -5,8 +5,8 @@
 .include driver.inc
 
 xbias iref nb pb vdd 0 gleq_bias
-xa inp outp fb_a vag nb pb cmpp_a cmpn_a up_a dn_a fast_a preset_a vdd vddd 0 gleq_half
-xb inn outn fb_b vag nb pb cmpp_b cmpn_b up_b dn_b fast_b preset_b vdd vddd 0 gleq_half
+xa inp outp fb_a vag nb pb cmpp_a cmpn_a up_a dn_a fast_a preset_a vddo_a vsso_a vdd vddd 0 gleq_half
+xb inn outn fb_b vag nb pb cmpp_b cmpn_b up_b dn_b fast_b preset_b vddo_b vsso_b vdd vddd 0 gleq_half
 
 * bridge sensor, its 500 ohm taken off for the last two windows
 rload outp load_mid 500
@@ -55,16 +55,14 @@ bref_b ref_b 0 v = {itone} * v(tones_b)
 rref_a ref_a 0 1k
 rref_b ref_b 0 1k
 
-.save v(outp) v(outn) v(fb_a) v(fb_b) i(bva) i(bvb) v(ref_a) v(ref_b)
-+ @n.xa.xout.xmp.nsg13_hv_pmos[ids] @n.xa.xout.xmn.nsg13_hv_nmos[ids]
-+ @n.xb.xout.xmp.nsg13_hv_pmos[ids] @n.xb.xout.xmn.nsg13_hv_nmos[ids]
+.save v(outp) v(outn) v(fb_a) v(fb_b) i(bva) i(bvb) v(ref_a) v(ref_b) i(vdo_a) i(vso_a) i(vdo_b) i(vso_b)
 
 .control
 * trtol 1 in this bench: with the configuration's 3 (xtrtol), it stopped with "timestep too small" at tt
 option trtol=1
 tran 10n 270u uic
-let iq_a = (abs(@n.xa.xout.xmp.nsg13_hv_pmos[ids]) + abs(@n.xa.xout.xmn.nsg13_hv_nmos[ids])) / 2
-let iq_b = (abs(@n.xb.xout.xmp.nsg13_hv_pmos[ids]) + abs(@n.xb.xout.xmn.nsg13_hv_nmos[ids])) / 2
+let iq_a = (i(vdo_a) + i(vso_a)) * 10 / 21
+let iq_b = (i(vdo_b) + i(vso_b)) * 10 / 21
 meas tran iq_a_idle avg iq_a from=125u to=145u
 meas tran iq_b_idle avg iq_b from=125u to=145u
 meas tran iq_a_frozen avg iq_a from=146u to=150u

@@ -5,7 +5,7 @@
 .include driver.inc
 
 xdut vdd 0 vddd vag iref inp inn outp outn cmpp_a cmpn_a cmpp_b cmpn_b
-+ up_a dn_a fast_a preset_a up_b dn_b fast_b preset_b gleq
++ up_a dn_a fast_a preset_a up_b dn_b fast_b preset_b vddo_a vsso_a vddo_b vsso_b gleq
 
 * bridge sensor
 rload outp outn 500
@@ -37,24 +37,23 @@ sforce_a xdut.xa.hold force_a force_on 0 bench_switch
 sforce_b xdut.xb.hold force_b force_on 0 bench_switch
 .model bench_switch sw vt=0.5 vh=0.1 ron=1k roff=1e15
 
-.save @n.xdut.xa.xout.xmp.nsg13_hv_pmos[ids] @n.xdut.xa.xout.xmn.nsg13_hv_nmos[ids]
-+ @n.xdut.xb.xout.xmp.nsg13_hv_pmos[ids] @n.xdut.xb.xout.xmn.nsg13_hv_nmos[ids]
+.save i(vdo_a) i(vso_a) i(vdo_b) i(vso_b)
 + v(xdut.xa.hold) v(xdut.xb.hold)
 
 .control
 set wr_singlescale
 set wr_vecnames
 tran 50n 250u uic
-let iq_a = (abs(@n.xdut.xa.xout.xmp.nsg13_hv_pmos[ids]) + abs(@n.xdut.xa.xout.xmn.nsg13_hv_nmos[ids])) / 2
-let iq_b = (abs(@n.xdut.xb.xout.xmp.nsg13_hv_pmos[ids]) + abs(@n.xdut.xb.xout.xmn.nsg13_hv_nmos[ids])) / 2
+let iq_a = (i(vdo_a) + i(vso_a)) * 10 / 21
+let iq_b = (i(vdo_b) + i(vso_b)) * 10 / 21
 meas tran hold_a_start find v(xdut.xa.hold) at=9u
 meas tran hold_b_start find v(xdut.xb.hold) at=9u
 wrdata reach_a_high.txt iq_a iq_b
 alterparam offset = -0.3
 reset
 tran 50n 250u uic
-let iq_a = (abs(@n.xdut.xa.xout.xmp.nsg13_hv_pmos[ids]) + abs(@n.xdut.xa.xout.xmn.nsg13_hv_nmos[ids])) / 2
-let iq_b = (abs(@n.xdut.xb.xout.xmp.nsg13_hv_pmos[ids]) + abs(@n.xdut.xb.xout.xmn.nsg13_hv_nmos[ids])) / 2
+let iq_a = (i(vdo_a) + i(vso_a)) * 10 / 21
+let iq_b = (i(vdo_b) + i(vso_b)) * 10 / 21
 meas tran hold_a_low find v(xdut.xa.hold) at=9u
 meas tran hold_b_high find v(xdut.xb.hold) at=9u
 wrdata reach_a_low.txt iq_a iq_b

@@ -4,7 +4,7 @@
 .include driver.inc
 
 xdut vdd 0 vddd vag iref inp inn outp outn cmpp_a cmpn_a cmpp_b cmpn_b
-+ up_a dn_a fast_a preset_a up_b dn_b fast_b preset_b gleq
++ up_a dn_a fast_a preset_a up_b dn_b fast_b preset_b vddo_a vsso_a vddo_b vsso_b gleq
 
 * bridge sensor
 rload outp outn 500

@@ -1,6 +1,7 @@
 * one half of GLEQ: inverting amplifier of gain -27/19 about vag, with its quiescent-current loop
 * fb is the far end of rf; gleq ties it to out, and the pm bench breaks the feedback loop there
-.subckt gleq_half in out fb vag nb pb cmpp cmpn up dn fast preset vdd vddd vss
+* vddo and vsso feed the output stage and its sense devices alone
+.subckt gleq_half in out fb vag nb pb cmpp cmpn up dn fast preset vddo vsso vdd vddd vss
 
 * gain setting
 xrin1 in ri1 vss rsil w=2u l=70u $ rin, 19 units of 247 ohm, 4.69 kohm
@@ -54,7 +55,7 @@ xrf27 rf26 s vss rsil w=2u l=70u
 xstage1 s vag v1 n1 pb vdd vss gleq_stage1
 xeap v1 vag gp nb vdd vss gleq_ea_p
 xean v1 vcorr gn pb vdd vss gleq_ea_n
-xout gp gn out sp sn vdd vss gleq_out
+xcore gp gn out vag nb pb cmpp cmpn vddo vsso vdd vddd vss gleq_core $ output stage, sense devices and both comparators (the drawn core)
 
 * nested Miller compensation, bottom plates on out
 xrc1 n1 c1z vss rppd w=1u l=45u $ nulling resistor, 11.7 kohm
@@ -65,12 +66,15 @@ xrc2n gn c2nz vss rppd w=1u l=38u $ nulling resistor, 9.9 kohm
 xcc2n c2nz out cap_cmim w=42u l=42u $ inner Miller, 2.65 pF
 
 * quiescent-current loop
-xcmpp sp vag nb pb vdd vddd vss cmpp gleq_cmp_p
-xcmpn sn vag nb pb vdd vddd vss cmpn gleq_cmp_n
 xlsu up dn fast preset up_h upb_h dn_h dnb_h fast_h fastb_h preset_h presetb_h vddd vdd vss gleq_lsu
 xcp up_h upb_h dn_h dnb_h fast_h fastb_h preset_h presetb_h hold rep nb pb vdd vss gleq_cp
 xbuf hold vag vcorr rep nb pb vdd vss gleq_buf
 
-* estimated wire load
+* estimated wire loads between the blocks
 cs s vss 50f
+cgp gp vss 50f
+cgn gn vss 50f
+cout out vss 200f
+ccmpp cmpp vss 10f
+ccmpn cmpn vss 10f
 .ends gleq_half
