@@ -26,10 +26,7 @@ print k_inverse
 * noise densities at 10 kHz (point 10 of the sweep), in nV/rtHz
 noise v(vcorr) vhold dec 10 1k 10meg 1
 setplot noise1
-let attenuator = onoise_n.xbuf.xrb.nr1^2
-foreach unit 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29
-  let attenuator = attenuator + onoise_n.xbuf.xrt{$unit}.nr1^2
-end
+let attenuator = onoise_n.xbuf.xrb.nr1^2 + onoise_n.xbuf.xrt.nr1^2
 let follower = onoise_n.xbuf.xm1.nsg13_hv_pmos^2 + onoise_n.xbuf.xm2.nsg13_hv_pmos^2
 let vcorr_noise_nv = onoise_spectrum[10] * 1e9
 let res_noise_nv = sqrt(attenuator[10]) * 1e9
