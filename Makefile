@@ -9,7 +9,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export PDK_ROOT ?= /opt/pdk
 export MPLBACKEND := Agg
 
-.PHONY: all driver test pytest signoff tables cosim venv clean
+.PHONY: all driver test pytest signoff tables cosim venv layout clean
 
 all: cosim tables
 
@@ -24,14 +24,14 @@ test: venv cosim pytest signoff
 pytest: venv
 	$(PYTHON) -m pytest -q tests
 
-signoff: venv cosim
+signoff: venv cosim layout
 	@set -e; for config in $(CONFIGURATIONS); do $(SIGNOFF) run $$config; done
 
 venv: $(VENV)/.installed
 
 $(VENV)/.installed: requirements.txt
 	python3 -m venv $(VENV)
-	$(VENV)/bin/pip install -q -r requirements.txt
+	$(PYTHON) -m pip install -q -r requirements.txt
 	touch $@
 
 # phase detectors for d_cosim; vlnggen names its library after the first .v source, and
@@ -42,6 +42,13 @@ build/cosim/gleq_pd_pair.so: $(RTL)
 	rm -rf build/cosim && mkdir -p build/cosim
 	cd build/cosim && ngspice -- vlnggen --top-module gleq_pd_pair -Wall $(addprefix ../../,$(RTL))
 	mv build/cosim/.so $@
+
+# the drawn core, from the kit's PCells; always redrawn, since a planted fault patches the script
+layout: venv
+	$(PYTHON) layout/gleq_core.py --out build/gds/gleq_core.gds
+
+doc/gleq_core_layout.png: layout layout/plot.py
+	$(PYTHON) layout/plot.py build/gds/gleq_core.gds --out $@ --width 700 --height 1100
 
 # sizing tables
 TABLES := build/tables/mos_tt_27C.npz build/tables/mos_ss_105C.npz build/tables/mos_ss_-40C.npz \

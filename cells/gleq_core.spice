@@ -8,7 +8,7 @@ xmns sn gn vsso vss sg13_hv_nmos w=20u l=1u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40
 
 * pmos-side current comparator
 xpmr px nb vss vss sg13_hv_nmos w=11.85u l=4u ng=1 as=4.029p ad=4.029p ps=24.38u pd=24.38u $ 9.875 uA reference, 1.25% under the nb diode, so that p and n leave a 2.5% window for the loop to rest in; one finger like the nb diode; px sits 0.2 V above the nb level, threshold 0.999 of the rail; 48 um2, 0.7% sigma
-xpmc px pvcas sp vdd sg13_hv_pmos w=5.5u l=0.5u ng=1 as=1.87p ad=1.87p ps=11.68u pd=11.68u $ input cascode, gm/id 7.5 at 10 uA, holds sp at vag; narrow for little capacitance at px and sp
+xpmc px pvcas sp vdd sg13_hv_pmos w=5.5u l=0.5u ng=5 as=1.87p ad=1.87p ps=14.4u pd=14.4u $ input cascode, gm/id 7.5 at 10 uA, holds sp at vag; five fingers of the replica's width, drawn around it; narrow for little capacitance at px and sp
 xpmbn pvcas nb vss vss sg13_hv_nmos w=2.4u l=4u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u $ 2 uA out of the replica, nb copy
 xpmbd pvcas pvcas vag vdd sg13_hv_pmos w=1.1u l=0.5u ng=1 as=0.374p ad=0.374p ps=2.88u pd=2.88u $ replica of xpmc at 1/5 width and current, so sp = vag at 10 uA; 2 uA out of vag
 xpcv pvcas vss cap_cmim w=10u l=10u $ 150 fF: pvcas stays put at the clamp loop's crossover, 2 to 5 degrees of phase
@@ -30,7 +30,7 @@ xpmh3 vss pz ph vdd sg13_hv_pmos w=0.3u l=0.4u ng=1 as=0.102p ad=0.102p ps=1.28u
 
 * nmos-side current comparator
 xnmr nx pb vdd vdd sg13_hv_pmos w=20.25u l=2u ng=1 as=6.885p ad=6.885p ps=41.18u pd=41.18u $ 10.125 uA reference, 1.25% over the pb diode, the other edge of the 2.5% window; one finger like the pb diode; nx sits 0.2 V below the pb level, threshold 0.997 of the rail; 40 um2, 0.5% sigma
-xnmc nx nvcas sn vss sg13_hv_nmos w=6u l=0.5u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u $ input cascode, gm/id 14 at 10 uA, holds sn at vag
+xnmc nx nvcas sn vss sg13_hv_nmos w=6u l=0.5u ng=5 as=2.04p ad=2.04p ps=15.4u pd=15.4u $ input cascode, gm/id 14 at 10 uA, holds sn at vag; five fingers of the replica's width, drawn around it
 xnmbp nvcas pb vdd vdd sg13_hv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 2 uA into the replica, pb copy
 xnmbd nvcas nvcas vag vss sg13_hv_nmos w=1.2u l=0.5u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u $ replica of xnmc at 1/5 width and current, so sn = vag at 10 uA; 2 uA into vag
 xncv nvcas vss cap_cmim w=10u l=10u $ 150 fF: nvcas stays put at the clamp loop's crossover
