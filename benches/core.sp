@@ -6,8 +6,10 @@
 xdut gp gn out vag nb pb cmpp cmpn vddo vsso vdd vddd 0 gleq_core
 xbias iref nb pb vdd 0 gleq_bias
 
-* half of the bridge, returned at vag, and the output capacitance to ground
-rload out vag 250
+* Half of the bridge, returned at the bench's analog ground, and the output capacitance to ground.
+* Returned at the vag pin (behind its 10 ohm), runs stopped with "timestep too small" at node out on
+* comparator edges, 6 in 96 perturbed runs; returned here, none did.
+rload out vag_s 250
 cload out 0 100p
 
 * phase detector inputs, about one standard-cell input each
@@ -41,8 +43,9 @@ rgn gn_s gn 10k
 .save v(gp_s) v(gn_s) v(gpc) v(vddd_s) v(cmpp) v(cmpn) i(vdo) i(vso)
 
 .control
-* coarse: gate voltage of 200 uA in each device, the other device off
-tran 100n 46u uic
+* coarse: gate voltage of 200 uA in each device, the other device off; steps of 20 ns at most, since the
+* comparators switch within this fast sweep too
+tran 100n 46u 0 20n uic
 let ip = i(vdo) * 20 / 21
 let in = i(vso) * 20 / 21
 meas tran vgp_200 find v(gp_s) when ip=200u rise=1 td=4u
