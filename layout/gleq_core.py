@@ -1,8 +1,4 @@
-"""Layout of gleq_core: the output stage with its sense devices, and both current comparators.
-
-The kit's PCells give the devices; everything else (gate contacts, straps, guard rings, wells, wiring) is drawn
-here. Units are um.
-"""
+"""Layout of gleq_core: the kit's PCells give the devices, and the rest is drawn here with gdstk (units um)."""
 
 import argparse
 import math
@@ -117,8 +113,8 @@ class Drawing:
 class Mos:
     """A single- or multi-finger sg13_hv MOS PCell; strips and gates in its own coordinates (activ at the origin)."""
 
-    def __init__(self, drawing, kind, w, l, ng=1, strips=None, gate=None, dummy=False):
-        self.drawing, self.kind, self.l, self.ng = drawing, kind, l, ng
+    def __init__(self, drawing, kind, w, l, ng=1, nets=None, gate=None, dummy=False):
+        self.drawing, self.kind, self.l = drawing, kind, l
         self.wf = snap(w / ng)
         self.cell = drawing.pcell("nmosHV" if kind == "n" else "pmosHV", w=f"{w:g}u", l=f"{l:g}u", ng=str(ng))
         activ = [p.bounding_box() for p in self.cell.polygons if (p.layer, p.datatype) == ACTIV]
@@ -127,7 +123,7 @@ class Mos:
                              for p in self.cell.polygons if (p.layer, p.datatype) == METAL[1])
         self.gates = sorted((p.bounding_box()[0][0], p.bounding_box()[1][0])
                             for p in self.cell.polygons if (p.layer, p.datatype) == GATPOLY)
-        self.nets, self.gate, self.dummy = strips, gate, dummy
+        self.nets, self.gate, self.dummy = nets, gate, dummy
         self.x = self.y = 0.0
 
     def place(self, x, y):
@@ -170,10 +166,6 @@ class Mos:
         # 0.09 um2 of metal 1 even on a 0.3 um finger
         self.drawing.box(METAL[1], x - PAD / 2, edge - side * PAD, x + PAD / 2, edge + side * 0.03, self.nets[index])
         return snap(x), snap(edge - side * 0.145)
-
-    def core(self):
-        """Activ and contact bars: what a guard ring keeps clear of."""
-        return (self.x - 0.0, self.y - 0.51, self.x + self.width, self.y + self.wf + 0.51)
 
 
 def ring(d, x0, y0, x1, y1, net, kind):
@@ -432,7 +424,7 @@ def draw(path):
     pair_gap = {0.5: 0.58}  # uniform strip pitch through a cascode and its replica
 
     def comparator(y_base, nmos_list, pmos_list, vddd_list, passives):
-        """Returns the y above the block."""
+        """Rows, channels and passives of one comparator from y_base up; returns the y above them."""
         def build(kind, specs):
             devices = []
             for name, w, l, source, gate, drain in specs:
@@ -511,7 +503,7 @@ def draw(path):
         block_top = top["y"] + route.height(top)
         tgo.append((left - 0.5, y_base, max(n_ring[2], p_ring[2], v_ring[2]) + RING + 0.5, block_top))
 
-        # passives above the block: the hold and zero capacitors, and the resistor under them
+        # passives above the block, right of the sense columns: the resistor, then the capacitors above it
         y = block_top + 1.5
         resistor = d.pcell("rppd", w="0.5u", l="36u", b="0")
         (bx0, by0), (bx1, by1) = resistor.bounding_box()
@@ -551,10 +543,10 @@ def draw(path):
                 d.box(METAL[3], terminal[0] - WIRE / 2, zero_end[1], terminal[0] + WIRE / 2, terminal[1], net)
                 d.box(METAL[3], x0 - WIRE / 2, zero_end[1] - WIRE / 2, x1 + WIRE / 2, zero_end[1] + WIRE / 2, net)
             cap_x += size + 4.0
-        return cap_y + 11.6 + 1.0
+        return cap_y + max(passives["hold"][1], passives["zero"][1]) + 1.6
 
     p_top = comparator(vddo_y0 + bus + 1.0, p_nmos, p_pmos, p_vddd, p_passives)
-    n_top = comparator(p_top + 1.0, n_nmos, n_pmos, n_vddd, n_passives)
+    comparator(p_top + 1.0, n_nmos, n_pmos, n_vddd, n_passives)
 
     route.external("sp", sp_x, sp_y, 2)
     route.external("sn", sn_x, sn_y, 2)

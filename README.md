@@ -93,6 +93,7 @@ was made by gleq/plots/spectrum.py from the tt run above:
 On a fresh machine with ngspice, Verilator, the IHP SG13G2 kit under $PDK_ROOT and `signoff` installed:
 
     make driver     # the main job: the whole driver at typical; idle and THD figures, spectrum to build/
+    make layout     # the drawn core, build/gds/gleq_core.gds
     make test       # what CI runs: pytest, then `signoff run` on each configuration in signoff/, whole
 
 `.ci/run` installs the Python packages (requirements.txt, pinned), builds the tables and the co-simulation
@@ -117,6 +118,8 @@ signoff/pending, with its reason.
 | signoff/ | gleq.toml (configuration), gleq.limits.toml (locked rows), pending (what is open) |
 | doc/design_review.rst | the design review's findings; docs/review.md: the test or run that covers each |
 | docs/failures.md | each design failure met: symptom, cause, fix |
+| layout/ | gleq_core.py draws the core from the kit's PCells (`make layout`); plot.py renders a GDS to PNG |
+| doc/gleq_core.md | the drawn core: floorplan, sign-off and trip points; signoff/gleq_core.toml is its configuration |
 | tests/faults/ | planted faults, patches applied to a copy by `signoff run` |
 
 ### Choices worth knowing
