@@ -48,7 +48,7 @@ layout: venv
 	$(PYTHON) layout/gleq_core.py --out build/gds/gleq_core.gds
 
 doc/gleq_core_layout.png: layout layout/plot.py
-	$(PYTHON) layout/plot.py build/gds/gleq_core.gds --out $@ --width 700 --height 1100
+	$(PYTHON) layout/plot.py build/gds/gleq_core.gds --out $@ --width 440 --height 1300
 
 # sizing tables
 TABLES := build/tables/mos_tt_27C.npz build/tables/mos_ss_105C.npz build/tables/mos_ss_-40C.npz \
