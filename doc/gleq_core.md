@@ -64,5 +64,10 @@ loop a window to rest in. The two crossings lie 4.3 to 5.2 uA of output current 
 At tt, extracted, half the rate brings that to 3.5 uA (P) and 3.9 uA (N), so about 2 uA is the comparator's
 delay and the hysteresis itself is about 2.6 uA (P) and 2.9 uA (N).
 
+Over 30 fixed-seed mismatch samples at tt on the extracted netlist (`signoff sim signoff/gleq_core.toml core
+--corner tt --samples 30`, not a locked row), the P trip has a mean of 196.1 uA and a sigma of 2.8%, the N trip
+200.7 uA and 2.6%. Each includes the sense mirror and the reference against the bias diode, so 3 sigma (8.4%
+and 7.7%) stands against the plan's 6% for the sense mirror and 6% for the threshold, 8.5% together.
+
 A planted fault, tests/faults/sense_extra_finger.patch, draws MPS with two fingers; LVS reports its width as
 60 um against 30 um in the schematic, and signoff counts the fault as caught.
