@@ -8,7 +8,7 @@ xbias iref nb pb vdd 0 gleq_bias
 
 * Half of the bridge, returned at the bench's analog ground, and the output capacitance to ground.
 * Returned at the vag pin (behind its 10 ohm), runs stopped with "timestep too small" at node out on
-* comparator edges, 6 in 96 perturbed runs; returned here, none did.
+* comparator edges, 6 in 96 perturbed runs; returned here, 2 did, and none with the coarse step limit below.
 rload out vag_s 250
 cload out 0 100p
 
