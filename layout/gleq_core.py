@@ -503,12 +503,12 @@ def draw(path):
         block_top = top["y"] + route.height(top)
         tgo.append((left - 0.5, y_base, max(n_ring[2], p_ring[2], v_ring[2]) + RING + 0.5, block_top))
 
-        # passives above the block, right of the sense columns: the resistor, then the capacitors above it
+        # passives above the block: the resistor, then the capacitors above it
         y = block_top + 1.5
         resistor = d.pcell("rppd", w="0.5u", l="36u", b="0")
         (bx0, by0), (bx1, by1) = resistor.bounding_box()
         # turned by 90 degrees, (x, y) goes to (ox - y, oy + x)
-        ox, oy = snap(3.0 + by1), snap(y - bx0)
+        ox, oy = snap(x_start + by1), snap(y - bx0)
         d.place(resistor, ox, oy, rotation=math.pi / 2)
         ends = sorted({(snap(ox - (p.bounding_box()[0][1] + p.bounding_box()[1][1]) / 2),
                         snap(oy + (p.bounding_box()[0][0] + p.bounding_box()[1][0]) / 2))
@@ -519,7 +519,7 @@ def draw(path):
         d.stack(zero_end[0], zero_end[1], 1, 3, resistor_near)
 
         cap_y = y + 1.2 + 0.6 + 2.7 + 0.6
-        cap_x = 6.0
+        cap_x = x_start + 3.0
         for key in ("hold", "zero"):
             net, size = passives[key]
             cap = d.pcell("cmim", w=f"{size}u", l=f"{size}u")
