@@ -9,7 +9,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export PDK_ROOT ?= /opt/pdk
 export MPLBACKEND := Agg
 
-.PHONY: all driver test pytest signoff tables cosim venv clean
+.PHONY: all driver test pytest signoff tables cosim venv clean crossings
 
 all: cosim tables
 
@@ -54,6 +54,34 @@ build/tables/mos_%.npz: gleq/sizing/sweep.py gleq/sizing/kit.py | venv
 
 build/tables/inverter_delay.csv: gleq/sizing/delay.py gleq/sizing/kit.py | venv
 	$(PYTHON) -m gleq.sizing.delay
+
+# Crossings with the transistors and the passives at opposite corners, which the sign-off corners can't
+# combine: the idle bench as its own deck on the kit's corner libraries, outside signoff. Each name is
+# process_res/cap_temp_vdd_vddd; figures in build/crossings/NAME/run.log
+CROSSINGS := ss_bcs_105_3.135_1.08 ff_wcs_-40_3.465_1.32
+MODELS := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models
+LEAVES := $(filter-out cells/gleq.spice cells/gleq_half.spice,$(wildcard cells/*.spice))
+
+crossings: cosim $(foreach name,$(CROSSINGS),build/crossings/$(name)/run.log)
+
+build/crossings/%/run.log: benches/idle.sp benches/driver.inc $(wildcard cells/*.spice) build/cosim/gleq_pd_pair.so
+	@set -e; dir=$(@D); mkdir -p $$dir; set -- $(subst _, ,$*); \
+	printf '%s\n' 'set num_threads=1' 'set ng_nomodcheck' 'set xtrtol=3' \
+	  $(foreach model,mosvar psp103 psp103_nqs r3_cmc,'osdi $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/osdi/$(model).osdi') \
+	  > $$dir/.spiceinit; \
+	{ echo "* idle at mos $$1, res and cap $$2, $$3 C, vdd $$4 V, vddd $$5 V"; \
+	  echo ".lib $(MODELS)/cornerMOShv.lib mos_$$1"; \
+	  echo ".lib $(MODELS)/cornerRES.lib res_$$2"; \
+	  echo ".lib $(MODELS)/cornerCAP.lib cap_$$2"; \
+	  echo ".option seed=1 method=gear reltol=1e-4"; \
+	  echo ".temp $$3"; \
+	  $(foreach leaf,$(LEAVES),echo ".include $(CURDIR)/$(leaf)";) \
+	  sed -e 's|\$$ROOT|$(CURDIR)|' benches/driver.inc; \
+	  sed -e '1d' -e '/^\.include/s|\.\./cells|$(CURDIR)/cells|' -e '/^\.include driver.inc/d' -e '/^\.end$$/d' benches/idle.sp; \
+	  echo ".param vdd=$$4 vddd=$$5"; \
+	  echo ".end"; } > $$dir/run.sp; \
+	cd $$dir && ngspice -b run.sp > run.log 2>&1 || true; \
+	tr '\r' '\n' < run.log | grep -E '^(iq_ua|iq_open_ua|vos_mv|p_mw|hold_v) =|Timestep too small'
 
 clean:
 	rm -rf build

@@ -91,16 +91,17 @@ def test_swapped_probe_sign_is_caught():
     assert not np.allclose(pm.loop_gain(v_left, v_right, -i_probe), t, rtol=1e-2)
 
 
-def synthetic_wave(path, loops, vtone=1e-3, itone=2e-6, ref_scale=None):
+def synthetic_wave(path, loops, vtone=1e-3, itone=2e-6, ref_scale=None, shift=0.0):
     """A pm_wave.txt as the bench writes it, for known loop gains: loops[(half, case)] = (z1, z2, function of f)."""
+    windows = {case: (v_start + shift, i_start + shift) for case, (v_start, i_start) in pm.WINDOWS.items()}
     pieces = []
-    for case, (v_start, i_start) in pm.WINDOWS.items():
+    for case, (v_start, i_start) in windows.items():
         for start in (v_start, i_start):
             pieces.append(np.arange(start, start + pm.OBSERVE + 1e-9, 5e-9))
     time = np.concatenate(pieces)
     columns = {name: np.zeros_like(time) for name in ("v(outp)", "v(outn)", "v(fb_a)", "v(fb_b)", "ip_a", "ip_b", "v(ref_a)", "v(ref_b)")}
     for (half, case), (z1, z2, gain) in loops.items():
-        v_start, i_start = pm.WINDOWS[case]
+        v_start, i_start = windows[case]
         tones = np.array(pm.TONES[half])
         v_left, v_right, i_probe = probe_runs(gain(tones), z1, z2)
         for start, values in ((v_start, {pm.OUTPUTS[half]: vtone * v_left, f"v(fb_{half})": vtone * v_right}),
@@ -157,3 +158,41 @@ def test_cli_fails_on_a_truncated_run(generated, capsys):
     path.write_text("\n".join(lines[: len(lines) * 3 // 4]) + "\n")
     assert pm.main(["--file", str(path)]) == 1
     assert "error: " in capsys.readouterr().out
+
+
+def expected_margin(gain):
+    fine = np.logspace(4, 8, 40001)
+    exact = gain(fine)
+    k = np.argmin(np.abs(np.abs(exact) - 1))
+    return 180 + math.degrees(np.angle(exact[k]))
+
+
+@pytest.mark.parametrize("first, second", [(0.4e6, 3e6), (3e6, 0.4e6)])
+def test_named_margins_follow_their_half_and_load(generated, capsys, first, second):
+    # unequal loops in both orders: a name that follows the wrong half or load case reads the other's margin
+    loops = {("a", "load"): (1e3, 1e3, two_pole_at(1e3, 1e3, first)),
+             ("b", "load"): (1e3, 1e3, two_pole_at(1e3, 1e3, second)),
+             ("a", "open"): (1e3, 1e3, two_pole_at(1e3, 1e3, second)),
+             ("b", "open"): (1e3, 1e3, two_pole_at(1e3, 1e3, first))}
+    path = synthetic_wave(generated / "pm_wave.txt", loops)
+    assert pm.main(["--file", str(path)]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.strip().splitlines())
+    for (half, case), (_, _, gain) in loops.items():
+        assert float(printed[f"pm_{half}_{case}_deg"]) == pytest.approx(expected_margin(gain), abs=1.5)
+
+
+def test_shifted_windows_are_read_where_the_bench_put_them(generated, capsys):
+    gain = two_pole_at(1e3, 1e3, 1.2e6)
+    loops = {(half, case): (1e3, 1e3, gain) for half in "ab" for case in ("load", "open")}
+    path = synthetic_wave(generated / "pm_wave.txt", loops, shift=-60e-6)
+    assert pm.main(["--file", str(path), "--shift=-60e-6"]) == 0
+    margins = [float(line.split(" = ")[1]) for line in capsys.readouterr().out.splitlines() if line.startswith("pm_deg")]
+    assert len(margins) == 4
+    assert all(m == pytest.approx(expected_margin(gain), abs=1.5) for m in margins)
+    # the same run read at the unshifted windows must not pass
+    assert pm.main(["--file", str(path)]) == 1
+
+
+def test_shift_of_a_part_period_is_refused(generated):
+    with pytest.raises(SystemExit):
+        pm.main(["--file", str(generated / "pm_wave.txt"), "--shift=-50e-6"])

@@ -82,10 +82,11 @@ def phasors(time, signal, start, tones):
     return np.array([lines[int(round(f / BASE)) - 1] for f in tones])
 
 
-def tone_loop_gain(data, half, case):
-    """Loop gain of one half at its tones, from the voltage and the current window of one load case."""
+def tone_loop_gain(data, half, case, shift=0.0):
+    """Loop gain of one half at its tones, from the voltage and the current window of one load case, every window
+    moved by `shift` seconds."""
     tones = TONES[half]
-    v_start, i_start = WINDOWS[case]
+    v_start, i_start = (start + shift for start in WINDOWS[case])
     out, fb, probe, ref = OUTPUTS[half], f"v(fb_{half})", f"ip_{half}", f"v(ref_{half})"
     time = data["time"]
     v_left = phasors(time, data[out], v_start, tones)
@@ -103,7 +104,12 @@ def tone_loop_gain(data, half, case):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Phase margin from the pm bench's double-injection windows")
     parser.add_argument("--file", type=Path, default=Path(os.environ.get("SIGNOFF_DIR", ".")) / "pm_wave.txt")
+    parser.add_argument("--shift", type=float, default=0.0,
+                        help="seconds by which the bench moved every window, a multiple of the 20 us base period")
     args = parser.parse_args(argv)
+    periods = args.shift * BASE
+    if abs(periods - round(periods)) > 1e-6:
+        parser.error(f"--shift {args.shift:g} is not a whole number of periods of {BASE:g} Hz")
     columns = ["time", "v(outp)", "v(outn)", "v(fb_a)", "v(fb_b)", "ip_a", "ip_b", "v(ref_a)", "v(ref_b)"]
 
     def body():
@@ -111,9 +117,10 @@ def main(argv=None):
         unity = []
         for case in WINDOWS:
             for half in TONES:
-                freq, t = tone_loop_gain(data, half, case)
+                freq, t = tone_loop_gain(data, half, case, args.shift)
                 margin, crossing = phase_margin(freq, t)
                 print(f"pm_deg = {margin:.2f}")
+                print(f"pm_{half}_{case}_deg = {margin:.2f}")
                 print(f"ugf_{half}_{case}_mhz = {crossing / 1e6:.4f}")
                 unity.append(crossing)
         print(f"ugf_mhz = {max(unity) / 1e6:.4f}")
