@@ -73,6 +73,34 @@ give Iq 188.2 to 220.3 uA (rows iq_mc, 160 to 240), offset -3.79 to 4.65 mV (off
 open-loop Iq of 0.095 uA to 2.87 mA. "Run stops" is ngspice ending the run with "timestep too small" (see Known
 problems); such a row has no figure and stands in signoff/pending.
 
+### Peak current, the loop's range and the logic supply
+
+These project rows come from the design review's R10 to R12, each from one command:
+
+| row (limit) | figure | command |
+|---|---|---|
+| peak, current that MP sources and MN sinks with the output 0.8 V from its rail (at least 3.3 mA; 3.11 mA is needed) | ss_hot 17.77 mA (MP) and 19.79 mA (MN) with the gates at the error amplifiers' budgeted limits, 28.59 and 28.86 mA driven by the amplifiers; ss_cold 19.33, 30.88, 38.11 and 58.67 mA | `signoff sim signoff/gleq.toml peak --corner ss_hot,ss_cold --samples 0` |
+| pm_range, phase margin at Iq/10 (half A) and 10 Iq (half B), with the load and without it (at least 55 deg) | tt: 43.27 and 21.15 deg at 20.0 uA, 75.78 and 74.24 deg at 1978.5 uA; ss_hot: 43.22 and 24.30 deg at 20.0 uA, 73.27 and 71.66 deg at 1934.3 uA: missed at Iq/10 | `signoff sim signoff/gleq.toml pm_range --corner tt --samples 0` (and `--corner ss_hot`) |
+| settle_late, VDDD ramped 20 us after VDD at ss_cold with VDD 3.465 V and VDDD 1.08 V (at most 200 us; HOLD within 5 mV of its preset until reset ends; final Iq 160 to 240 uA) | 5.31 us; 0.03 mV; 201.34 uA | `signoff sim signoff/gleq.toml settle_late --corner ss_cold --at vdd=3.465 --samples 0` |
+
+In pm_range a bench servo draws each HOLD to its target Iq until 80 us and then lets go, with the detectors
+stopped (EN = 0) throughout; the pm bench's injection windows follow, 60 us earlier. settle_late feeds the level
+shifters from the kit's sg13g2_buf_1 on VDDD behind the 2 kohm drivers, so that the detector's outputs fall
+with VDDD as standard cells' would.
+
+### Crossings
+
+Each crossing was run once on the idle bench, outside CI. The mixed process and passive corners, which the
+sign-off corners can't combine, run as an own deck on the kit's corner libraries (`make crossings`, figures in
+build/crossings/).
+
+| crossing | command | iq (uA) | hold_v (V) | vos (mV) | p_mw | result |
+|---|---|---|---|---|---|---|
+| ff, 105 C, 3.135 V, bcs passives | `signoff sim signoff/gleq.toml idle --corner ff_cold --at temp=105 --at vdd=3.135 --samples 0` | 202.15 | 0.956 | 0.00 | 2.044 | met |
+| ss, 105 C, 3.135 V, bcs passives | `make crossings` (ss_bcs_105_3.135_1.08) | 199.01 | 0.853 | 0.00 | 2.016 | met |
+| ff, -40 C, 3.465 V, wcs passives | `make crossings` (ff_wcs_-40_3.465_1.32) | run stops at 47.35 us | | | | failed |
+| ss, -40 C, VDD 3.465 V, VDDD 1.08 V | `signoff sim signoff/gleq.toml idle --corner ss_cold --at vdd=3.465 --samples 0` | run stops at 41.78 us | | | | failed; settle_late converges there |
+
 The spectrum of the THD run is plotted by `make driver` to build/thd_spectrum_tt.png. docs/thd_spectrum_tt.png
 was made by gleq/plots/spectrum.py from the tt run above:
 `python -m gleq.plots.spectrum build/signoff/gleq.sim.idle+thd+settle+pm+reach --out docs/thd_spectrum_tt.png`.
@@ -86,7 +114,8 @@ was made by gleq/plots/spectrum.py from the tt run above:
   in the deck moves or removes its stop. The runs that stop give no figure; their rows stand in
   signoff/pending, and docs/failures.md lists what was tried.
 - The open-loop Iq (the preset) spreads from 0.1 uA to 3 mA over mismatch; the loop brings every sample that
-  ran to 188 to 221 uA, but at about 1.5 uA the main loop rings (review R12, open).
+  ran to 188 to 221 uA, but at about 1.5 uA the main loop rings, and at Iq/10 its phase margin is 21 deg without
+  the load (review R12, row pm_range, open; docs/failures.md has the cause and the proposed mend).
 
 ## Set-up and use
 
@@ -94,6 +123,7 @@ On a fresh machine with ngspice, Verilator, the IHP SG13G2 kit under $PDK_ROOT a
 
     make driver     # the main job: the whole driver at typical; idle and THD figures, spectrum to build/
     make test       # what CI runs: pytest, then `signoff run` on each configuration in signoff/, whole
+    make crossings  # outside CI: idle with transistors and passives at opposite corners, to build/crossings/
 
 `.ci/run` installs the Python packages (requirements.txt, pinned), builds the tables and the co-simulation
 library, runs `make test` and prints signoff/pending.
@@ -110,7 +140,7 @@ signoff/pending, with its reason.
 | path | what |
 |---|---|
 | cells/ | one block a file (gleq_bias, gleq_stage1, gleq_ea_p, gleq_ea_n, gleq_out, gleq_cmp_p, gleq_cmp_n, gleq_cp, gleq_buf, gleq_lsu) and the levels gleq_half, gleq |
-| benches/ | ngspice decks: idle, settle, thd, pm, reach; driver.inc holds the sources' impedances and the co-simulated phase detectors |
+| benches/ | ngspice decks: idle, settle, thd, pm, reach, pm_range, settle_late, peak; driver.inc holds the sources' impedances and the co-simulated phase detectors |
 | rtl/ | gleq_pd.sv (one half's phase detector) and gleq_pd_pair.sv (both halves, one vector, for d_cosim) |
 | gleq/sizing/ | gm/ID and inverter-delay sweeps through ngspice (`make tables`), and the look-up used when sizing |
 | gleq/measure/ | THD, settling and phase margin from what the decks write; tests in tests/ |

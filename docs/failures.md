@@ -136,3 +136,26 @@ Each entry is a failure met while designing GLEQ: what was seen, why, and what w
 - Fix: a mixed decision gives no pulse and leaves the gear; acquisition still ends at 130 us after reset, which
   also keeps a landing in the mixed band from firing a fast step later. The ringing at Iq/100 itself is the
   main loop's stability below Iq/10 (review R12), open for the corners milestone.
+
+## Main loop underdamped at a tenth of the quiescent current (open)
+- Symptom: with half A held at 20 uA (Iq/10) by the pm_range bench's servo on HOLD, its loop gain crosses unity
+  at 1.40 MHz with 21.15 deg of phase margin without the load and 43.27 deg with it at tt (24.30 and 43.22 deg at
+  ss_hot). At 10 Iq (half B, 2 mA) the margins are 71.7 to 75.8 deg. The ringing of one mismatch sample at
+  1.5 uA lies further down the same trend.
+- Cause: the output stage's gm falls about sixfold from 200 to 20 uA (gm/ID rises from 15 towards 25), while the
+  outer loop's unity gain, set by stage1 and Cc1, stays near 1.3 MHz. Without the load, the inner Miller loop
+  (output device and Cc2) then leaves a poorly damped pole pair near 1.4 MHz: its damping goes as the square root
+  of gm_o. With the 250 ohm half-load, gm_o x RL falls to 0.25, Cc2 splits no poles, and the error amplifiers'
+  output pole falls to a few hundred kHz.
+- Fix (proposed, not applied): one half's AC loop gain with HOLD forced (a time-domain check at tt gave the same
+  21.1 deg) shows that Rc2 is the lever for the case without load and Rc1 for the one with it. Rc2 raised from
+  9.9 to 34 kohm (rppd 1u x 130u) gives at Iq/10 51.1 and 47.0 deg (tt), 51.3 and 45.2 deg (ss_hot), 45.2 and
+  48.2 deg (ff_cold), raises the margin at 200 uA and 2 mA everywhere (tt 85.5 and 70.2 deg at 200 uA), and
+  costs gain margin at 2 mA: a peak near 15 MHz rises from -13.4 to -6.7 dB at tt and -5.1 dB at ff_cold. Rc2
+  at 65 kohm or Rc1 at 18 kohm on top reach 55 deg at Iq/10 but bring that peak to 0 dB at 2 mA. No nulling
+  resistor meets 55 deg at Iq/10 with a safe gain margin at 10 Iq. At Iq/3 (67 uA) the present design gives 60.4
+  deg without the load (tt) and Rc2 at 34 kohm gives 80.5 and 60.2 deg (tt), 76.9 and 56.5 deg (ss_hot). So Rc2
+  at 34 kohm is proposed, with a cut of the preset's spread (review D5) that keeps acquisition above Iq/3, or a
+  compensation whose output pole does not follow Iq (indirect compensation into n1). In the pm_range bench at tt
+  with Rc2 at 34 kohm, Iq/10 gives 53.27 deg with the load and 50.39 deg without it, 10 Iq 86.65 and 86.50 deg.
+  The pm benches' tones end at 3 MHz, so they can't see the peak near 15 MHz: its gain margin needs an AC run.
