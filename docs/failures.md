@@ -152,10 +152,13 @@ Each entry is a failure met while designing GLEQ: what was seen, why, and what w
   9.9 to 34 kohm (rppd 1u x 130u) gives at Iq/10 51.1 and 47.0 deg (tt), 51.3 and 45.2 deg (ss_hot), 45.2 and
   48.2 deg (ff_cold), raises the margin at 200 uA and 2 mA everywhere (tt 85.5 and 70.2 deg at 200 uA), and
   costs gain margin at 2 mA: a peak near 15 MHz rises from -13.4 to -6.7 dB at tt and -5.1 dB at ff_cold. Rc2
-  at 65 kohm or Rc1 at 18 kohm on top reach 55 deg at Iq/10 but bring that peak to 0 dB at 2 mA. No nulling
+  at 65 kohm, or Rc1 raised to 18 kohm on top of Rc2 at 34 kohm, reach 55 deg at Iq/10 at tt but bring that
+  peak to +0.4 dB and -2.5 dB at 2 mA (-0.9 dB at ff_cold). No nulling
   resistor meets 55 deg at Iq/10 with a safe gain margin at 10 Iq. At Iq/3 (67 uA) the present design gives 60.4
   deg without the load (tt) and Rc2 at 34 kohm gives 80.5 and 60.2 deg (tt), 76.9 and 56.5 deg (ss_hot). So Rc2
   at 34 kohm is proposed, with a cut of the preset's spread (review D5) that keeps acquisition above Iq/3, or a
   compensation whose output pole does not follow Iq (indirect compensation into n1). In the pm_range bench at tt
-  with Rc2 at 34 kohm, Iq/10 gives 53.27 deg with the load and 50.39 deg without it, 10 Iq 86.65 and 86.50 deg.
+  with Rc2 at 34 kohm, Iq/10 gives 53.27 deg with the load and 50.39 deg without it, 10 Iq 86.65 and 86.50 deg
+  (ss_hot: 51.19 and 51.35 deg, 83.24 and 82.71 deg),
+  and the pm bench at tt gives 76.47 to 86.31 deg at 200 uA (64.60 to 71.50 deg with 9.9 kohm).
   The pm benches' tones end at 3 MHz, so they can't see the peak near 15 MHz: its gain margin needs an AC run.
