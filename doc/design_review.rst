@@ -66,17 +66,18 @@ First review
      - Output devices sized at ss_cold flat-top near 1.1 V at ss_hot.
      - major
      - 3.3 mA peak at 0.8 V headroom, sized at ss_hot.
-     - thd row at ss_hot; a gleq_out peak-current run at ss_hot.
+     - thd row at ss_hot; row peak (the core's peak current) at ss_hot and ss_cold.
    * - R11
      - A VDDD apart from or later than VDD leaves a shifter latch in a random state, pumping HOLD before reset.
      - major
      - The shifters give PRESET = 1 and UP = DN = FAST = 0 while VDDD is absent.
-     - Crossing runs with VDDD 1.08 V at VDD 3.465 V and with VDDD 20 us late.
+     - Rows settle_late, settle_late_hold and settle_late_iq (VDDD 20 us late, ss_cold, VDD 3.465 V, VDDD 1.08 V);
+       the idle crossing run at that point.
    * - R12
      - During acquisition Iq passes from Iq/10 to 10 Iq, where the main loop's output pole moves tenfold.
      - major
      - The main loop stays stable over that range.
-     - pm bench at Iq/10 and 10 Iq; settle from the ends of HOLD's range.
+     - Row pm_range (Iq/10 and 10 Iq) at tt and ss_hot; reach rows from the ends of HOLD's range.
 
 Second review
 -------------
