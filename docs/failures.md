@@ -160,5 +160,7 @@ Each entry is a failure met while designing GLEQ: what was seen, why, and what w
   compensation whose output pole does not follow Iq (indirect compensation into n1). In the pm_range bench at tt
   with Rc2 at 34 kohm, Iq/10 gives 53.27 deg with the load and 50.39 deg without it, 10 Iq 86.65 and 86.50 deg
   (ss_hot: 51.19 and 51.35 deg, 83.24 and 82.71 deg),
-  and the pm bench at tt gives 76.47 to 86.31 deg at 200 uA (64.60 to 71.50 deg with 9.9 kohm).
+  the pm bench gives 76.47 to 86.31 deg at tt and 73.18 to 82.58 deg at ss_hot at 200 uA (64.60 and 64.54 deg at
+  worst with 9.9 kohm), and the thd bench at
+  tt gives -79.72 dBc and a gain of 1.42091 (-79.75 dBc and 1.42091).
   The pm benches' tones end at 3 MHz, so they can't see the peak near 15 MHz: its gain margin needs an AC run.
