@@ -1,5 +1,6 @@
-* GLEQ pm_range: the loop gain of each half with Iq held at a tenth of its target in half A and ten times it in half B
-* the pm bench's injections and windows, with a bench servo on HOLD in place of the quiescent-current loop
+* GLEQ pm_range: the loop gain of each half at the ends of acquisition, half A with HOLD 0.3 V below its preset and
+* half B at ten times the target Iq; the pm bench's injections and windows, with the bench holding HOLD in place
+* of the quiescent-current loop
 
 .include ../cells/gleq.spice
 .include driver.inc
@@ -29,14 +30,17 @@ vrst rst_s 0 pwl(0 0 10u 0 10.001u {vddd})
 ven en_s 0 0
 vacq acq_s 0 {vddd}
 
-* Bench servo: from 12 us, after the preset has let HOLD go, a current of gservo per neper of Iq's error
-* (at most 1 uA) draws each HOLD to its target; at 80 us it lets go, and the loop stays frozen (EN = 0).
-* At 30 per volt of HOLD its time constant is 10 pF / (30 x gservo) = 6.7 us.
-.param iq_low=20u iq_high=2m gservo=50n
+* From 12 us, after the preset has let HOLD go, until 80 us: half A's HOLD is held 0.3 V below the replica's
+* preset level, the bottom of the range that acquisition covers, where the minimum-current clamps carry the output
+* stage; half B's is drawn by a bench servo, a current of gservo per neper of Iq's error (at most 1 uA), to ten
+* times the target. At 30 per volt of HOLD the servo's time constant is 10 pF / (30 x gservo) = 6.7 us. The loop
+* stays frozen (EN = 0) throughout.
+.param iq_high=2m gservo=50n
 vservo_on servo_on 0 pwl(0 0 12u 0 12.1u 1 80u 1 80.1u 0)
 rservo_on servo_on 0 1k
-bservo_a 0 xa.hold i = v(servo_on) * max(-1u, min(1u,
-+ {gservo} * ln({iq_low} / max((i(vdo_a) + i(vso_a)) * 10 / 21, 1n))))
+bforce_a force_a 0 v = v(xa.rep) - 0.3
+sforce_a xa.hold force_a servo_on 0 bench_switch
+.model bench_switch sw vt=0.5 vh=0.1 ron=1k roff=1e15
 bservo_b 0 xb.hold i = v(servo_on) * max(-1u, min(1u,
 + {gservo} * ln({iq_high} / max((i(vdo_b) + i(vso_b)) * 10 / 21, 1n))))
 
