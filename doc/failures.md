@@ -137,30 +137,30 @@ Each entry is a failure met while designing GLEQ: what was seen, why, and what w
   also keeps a landing in the mixed band from firing a fast step later. The ringing at Iq/100 itself is the
   main loop's stability below Iq/10 (review R12), open for the corners milestone.
 
-## Main loop underdamped at a tenth of the quiescent current (open)
-- Symptom: with half A held at 20 uA (Iq/10) by the pm_range bench's servo on HOLD, its loop gain crosses unity
-  at 1.40 MHz with 21.15 deg of phase margin without the load and 43.27 deg with it at tt (24.30 and 43.22 deg at
-  ss_hot). At 10 Iq (half B, 2 mA) the margins are 71.7 to 75.8 deg. The ringing of one mismatch sample at
-  1.5 uA lies further down the same trend.
-- Cause: the output stage's gm falls about sixfold from 200 to 20 uA (gm/ID rises from 15 towards 25), while the
-  outer loop's unity gain, set by stage1 and Cc1, stays near 1.3 MHz. Without the load, the inner Miller loop
-  (output device and Cc2) then leaves a poorly damped pole pair near 1.4 MHz: its damping goes as the square root
-  of gm_o. With the 250 ohm half-load, gm_o x RL falls to 0.25, Cc2 splits no poles, and the error amplifiers'
-  output pole falls to a few hundred kHz.
-- Fix (proposed, not applied): one half's AC loop gain with HOLD forced (a time-domain check at tt gave the same
-  21.1 deg) shows that Rc2 is the lever for the case without load and Rc1 for the one with it. Rc2 raised from
-  9.9 to 34 kohm (rppd 1u x 130u) gives at Iq/10 51.1 and 47.0 deg (tt), 51.3 and 45.2 deg (ss_hot), 45.2 and
-  48.2 deg (ff_cold), raises the margin at 200 uA and 2 mA everywhere (tt 85.5 and 70.2 deg at 200 uA), and
-  costs gain margin at 2 mA: a peak near 15 MHz rises from -13.4 to -6.7 dB at tt and -5.1 dB at ff_cold. Rc2
-  at 65 kohm, or Rc1 raised to 18 kohm on top of Rc2 at 34 kohm, reach 55 deg at Iq/10 at tt but bring that
-  peak to +0.4 dB and -2.5 dB at 2 mA (-0.9 dB at ff_cold). No nulling
-  resistor meets 55 deg at Iq/10 with a safe gain margin at 10 Iq. At Iq/3 (67 uA) the present design gives 60.4
-  deg without the load (tt) and Rc2 at 34 kohm gives 80.5 and 60.2 deg (tt), 76.9 and 56.5 deg (ss_hot). So Rc2
-  at 34 kohm is proposed, with a cut of the preset's spread (review D5) that keeps acquisition above Iq/3, or a
-  compensation whose output pole does not follow Iq (indirect compensation into n1). In the pm_range bench at tt
-  with Rc2 at 34 kohm, Iq/10 gives 53.27 deg with the load and 50.39 deg without it, 10 Iq 86.65 and 86.50 deg
-  (ss_hot: 51.19 and 51.35 deg, 83.24 and 82.71 deg),
-  the pm bench gives 76.47 to 86.31 deg at tt and 73.18 to 82.58 deg at ss_hot at 200 uA (64.60 and 64.54 deg at
-  worst with 9.9 kohm), and the thd bench at
-  tt gives -79.72 dBc and a gain of 1.42091 (-79.75 dBc and 1.42091).
-  The pm benches' tones end at 3 MHz, so they can't see the peak near 15 MHz: its gain margin needs an AC run.
+## Main loop unstable at a low preset
+- Symptom: with the quiescent current held low, the main loop loses its margin. Half A held at 20 uA (Iq/10) by
+  the pm_range bench's servo on HOLD crossed unity at 1.40 MHz with 21.15 deg of phase margin without the load
+  and 43.27 deg with it at tt (24.30 and 43.22 deg at ss_hot); at 10 Iq the margins were 71.7 to 75.8 deg. An AC
+  sweep of one half with VCORR from a source (stage1, both EAs, the core and the compensation, tt, no load) gave
+  56 deg at 39 uA, 30 deg at 20 uA and none at all below 10 uA. In a run whose detector saw no clock, so that
+  HOLD was never preset and Iq started near zero, both halves oscillated in common mode at 0.83 MHz with 0.4 V at
+  the outputs, each output device cutting off in turn, and never stopped; one mismatch sample rang at 1.5 uA
+  (the entry above). Over the 30 mismatch samples the open-loop Iq reached 0.09 uA.
+- Cause: the output stage's gm falls with Iq (sixfold from 200 to 20 uA), while the outer loop's unity gain,
+  set by stage1 and Cc1, stays near 1.3 MHz. Without the load, the inner Miller loop (output device and Cc2)
+  leaves a poorly damped pole pair near 1.4 MHz whose damping goes as the square root of gm_o; with the 250 ohm
+  half-load, gm_o x RL falls to 0.25 and Cc2 splits no poles. No nulling resistor keeps 55 deg at Iq/10 with a
+  safe gain margin at 10 Iq: Rc2 at 34 kohm gave 51 deg at Iq/10 (tt) and cost the gain margin at 2 mA (a peak
+  near 15 MHz at -6.7 dB at tt), and at ss_cold, with the clamps below in place, that peak reached +1.6 dB at 5 mA
+  (gain margin -1.2 dB).
+- Fix: each error amplifier now holds its output device at a minimum current. A replica of one output finger
+  (1/20) senses the device's current; below 100 uA its deficit against 5 uA, mirrored twenty times, pulls the
+  gate towards on. The clamp is off at the target (the replica carries 10 uA), so the quiescent loop and the
+  settled point are untouched, and the output pole can no longer follow Iq to zero. Ratios of 10 and 20 were
+  tried: in the AC sweep at tt without load, with VCORR 12 mV below VAG (both clamps fully engaged), they gave 40.7
+  and 48.1 deg, so 20 was kept (44 to 53 deg there over the four corners, 14 dB of gain margin or more
+  everywhere). `signoff sim signoff/gleq.toml pm_range --corner tt` (HOLD 0.3 V below its preset in half A, 10 Iq
+  in half B) gives 75.88 to 86.02 deg, with half A held at 92.7 uA; at ss_hot 68.89 to 83.92 deg at 94.8 uA. Over
+  the 30 mismatch samples at tt the open-loop Iq now lies between 90.7 uA and 3.70 mA. The cost: THD at tt rose
+  from -79.75 to -78.17 dBc (the clamp takes over at each crossover of the 3 Vpp swing) and the supply power from
+  2.13 to 2.33 mW (the replicas' 10 uA and the 5 uA references, four of each).
