@@ -74,15 +74,16 @@ meas tran ip_dn find ip at=$&tp_dn
 meas tran in_up find in at=$&tn_up
 meas tran in_dn find in at=$&tn_dn
 
-* the trip is the mean of the two crossings, so that the hysteresis and the comparator's delay fall out
+* the trip is the mean of the two crossings, so that the comparator's delay falls out; their gap is that delay
+* at the sweep rate
 let iq_trip_ua = (ip_up + ip_dn) / 2 * 1e6
 print iq_trip_ua
 let iq_trip_ua = (in_up + in_dn) / 2 * 1e6
 print iq_trip_ua
-let iq_hyst_ua = (ip_up - ip_dn) * 1e6
-print iq_hyst_ua
-let iq_hyst_ua = (in_up - in_dn) * 1e6
-print iq_hyst_ua
+let iq_gap_ua = (ip_up - ip_dn) * 1e6
+print iq_gap_ua
+let iq_gap_ua = (in_up - in_dn) * 1e6
+print iq_gap_ua
 .endc
 
 .end

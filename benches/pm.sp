@@ -1,84 +1,39 @@
-* GLEQ pm: idle run, loop frozen (EN = 0), then the loop gain of each half by double injection in the time domain
-* the halves are wired as in gleq, with an injection point between each output and its feedback resistor
+* GLEQ pm: phase margin of one half's main loop by AC at the target Iq, with its share of the load and without it
+* No mismatch is applied at the corners, so the two halves are the same circuit and one stands for both. With the
+* 500 ohm between the outputs driven in differential mode, each half sees 250 ohm to the load's midpoint; in common
+* mode it sees none. A DC servo on HOLD brings Iq to its 200 uA target, about which the settled loop rests within
+* the comparators' 2.5% window; the AC run then holds HOLD where the servo left it.
 
-.include ../cells/gleq.spice
-.include driver.inc
+.include half_ac.inc
 
-xbias iref nb pb vdd 0 gleq_bias
-xa inp outp fb_a vag nb pb cmpp_a cmpn_a up_a dn_a fast_a preset_a vddo_a vsso_a vdd vddd 0 gleq_half
-xb inn outn fb_b vag nb pb cmpp_b cmpn_b up_b dn_b fast_b preset_b vddo_b vsso_b vdd vddd 0 gleq_half
-
-* bridge sensor, its 500 ohm taken off for the last two windows
-rload outp load_mid 500
-sload load_mid outn load_on 0 load_switch
-vload_on load_on 0 pwl(0 1 210u 1 210.001u 0)
-.model load_switch sw vt=0.5 vh=0.1 ron=1m roff=1e12
-cloadp outp 0 100p
-cloadn outn 0 100p
-
-.param vdd=3.3 vddd=1.2
-vsup vdd_s 0 pwl(0 0 2u {vdd})
-vsupd vddd_s 0 pwl(0 0 2u {vddd})
-vag vag_s 0 pwl(0 0 2u {vdd/2})
-vinp inp_s 0 pwl(0 0 2u {vdd/2})
-vinn inn_s 0 pwl(0 0 2u {vdd/2})
-iref vdd iref pwl(0 0 2u 10u)
-riref vdd iref 100meg
-vclk clk_s 0 sin({vddd/2} {vddd/2} 2meg)
-vrst rst_s 0 pwl(0 0 10u 0 10.001u {vddd})
-ven en_s 0 pwl(0 {vddd} 145u {vddd} 145.001u 0)
-vacq acq_s 0 {vddd}
-
-* Injection windows of 30 us from 150 us, each observed over its last 20 us: voltage with the load, current
-* with the load, voltage without it, current without it. Every tone is a multiple of 50 kHz, so each window
-* holds whole periods and starts where every tone is zero. The halves take interleaved tones.
-.param vtone=1m itone=2u
-btones_a tones_a 0 v = sin(2*pi*50k*time) + sin(2*pi*200k*time) + sin(2*pi*400k*time) + sin(2*pi*600k*time)
-+ + sin(2*pi*800k*time) + sin(2*pi*1.0meg*time) + sin(2*pi*1.2meg*time) + sin(2*pi*1.5meg*time)
-+ + sin(2*pi*2.0meg*time) + sin(2*pi*3.0meg*time)
-btones_b tones_b 0 v = sin(2*pi*100k*time) + sin(2*pi*250k*time) + sin(2*pi*450k*time) + sin(2*pi*650k*time)
-+ + sin(2*pi*850k*time) + sin(2*pi*1.05meg*time) + sin(2*pi*1.25meg*time) + sin(2*pi*1.55meg*time)
-+ + sin(2*pi*2.05meg*time) + sin(2*pi*3.05meg*time)
-bgate_v gate_v 0 v = u(time - 150u) - u(time - 180u) + u(time - 210u) - u(time - 240u)
-bgate_i gate_i 0 v = u(time - 180u) - u(time - 210u) + u(time - 240u) - u(time - 270u)
-rtones_a tones_a 0 1k
-rtones_b tones_b 0 1k
-rgate_v gate_v 0 1k
-rgate_i gate_i 0 1k
-bva fb_a outp v = {vtone} * v(gate_v) * v(tones_a)
-bvb fb_b outn v = {vtone} * v(gate_v) * v(tones_b)
-bia 0 fb_a i = {itone} * v(gate_i) * v(tones_a)
-bib 0 fb_b i = {itone} * v(gate_i) * v(tones_b)
-* the injected current, as a voltage for the record
-bref_a ref_a 0 v = {itone} * v(tones_a)
-bref_b ref_b 0 v = {itone} * v(tones_b)
-rref_a ref_a 0 1k
-rref_b ref_b 0 1k
-
-.save v(outp) v(outn) v(fb_a) v(fb_b) i(bva) i(bvb) v(ref_a) v(ref_b) i(vdo_a) i(vso_a) i(vdo_b) i(vso_b)
+.param vdd=3.3 vddd=1.2 rl=250 offset=0 gain=1e4 iq_target=200u
 
 .control
-* trtol 1 in this bench: with the configuration's 3 (xtrtol), it stopped with "timestep too small" at tt
-option trtol=1
-tran 10n 270u uic
-let iq_a = (i(vdo_a) + i(vso_a)) * 10 / 21
-let iq_b = (i(vdo_b) + i(vso_b)) * 10 / 21
-meas tran iq_a_idle avg iq_a from=125u to=145u
-meas tran iq_b_idle avg iq_b from=125u to=145u
-meas tran iq_a_frozen avg iq_a from=146u to=150u
-meas tran iq_b_frozen avg iq_b from=146u to=150u
-let iq_idle_ua = iq_a_idle * 1e6
-print iq_idle_ua
-let iq_idle_ua = iq_b_idle * 1e6
-print iq_idle_ua
-let iq_op_ua = iq_a_frozen * 1e6
-print iq_op_ua
-let iq_op_ua = iq_b_frozen * 1e6
-print iq_op_ua
-set wr_singlescale
-set wr_vecnames
-let ip_a = i(bva)
-let ip_b = i(bvb)
-wrdata pm_wave.txt v(outp) v(outn) v(fb_a) v(fb_b) ip_a ip_b v(ref_a) v(ref_b)
+foreach load 250 1e9
+  alterparam rl = $load
+  alterparam offset = 0
+  alterparam gain = 1e4
+  reset
+  op
+  let held = v(xa.hold) - v(xa.rep)
+  alterparam offset = $&held
+  alterparam gain = 0
+  reset
+  op
+  let iq_op_ua = (i(vdo) + i(vso)) * 10 / 21 * 1e6
+  print iq_op_ua
+  ac dec 40 1k 300meg
+  let loop_db = db(-v(out) / v(fb))
+  let loop_deg = 180 / pi * cph(-v(out) / v(fb))
+  * a failed measure keeps its old value: the sentinels make one fail the row instead
+  let ugf = -1
+  let phase_at_ugf = -1e3
+  meas ac ugf when loop_db=0 fall=1
+  meas ac phase_at_ugf find loop_deg when loop_db=0 fall=1
+  let pm_deg = 180 + phase_at_ugf
+  let ugf_mhz = ugf / 1e6
+  echo "half-load $load ohm"
+  print pm_deg ugf_mhz
+end
 .endc
 .end

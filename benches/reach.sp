@@ -21,7 +21,6 @@ vinp inp_s 0 pwl(0 0 2u {vdd/2})
 vinn inn_s 0 pwl(0 0 2u {vdd/2})
 iref vdd iref pwl(0 0 2u 10u)
 riref vdd iref 100meg
-vclk clk_s 0 sin({vddd/2} {vddd/2} 2meg)
 vrst rst_s 0 pwl(0 0 2u 0 2.001u {vddd})
 * the detectors decide nothing (EN = 0) while HOLD is forced, so the loop starts at 10 us in its fast gear,
 * as after a preset that far off

@@ -1,4 +1,5 @@
-* GLEQ settle: supplies, VAG and IREF ramp in 10 us, reset released at 12 us, 300 us
+* GLEQ settle: supplies, VAG and IREF ramp in 10 us, reset released at 12 us, 240 us: a settling time up to the
+* 200 us limit lies before the final 20 us window
 
 .include ../cells/gleq.spice
 .include driver.inc
@@ -19,7 +20,6 @@ vinp inp_s 0 pwl(0 0 10u {vdd/2})
 vinn inn_s 0 pwl(0 0 10u {vdd/2})
 iref vdd iref pwl(0 0 10u 10u)
 riref vdd iref 100meg
-vclk clk_s 0 sin({vddd/2} {vddd/2} 2meg)
 vrst rst_s 0 pwl(0 0 12u 0 12.001u {vddd})
 ven en_s 0 {vddd}
 vacq acq_s 0 {vddd}
@@ -27,7 +27,7 @@ vacq acq_s 0 {vddd}
 .save i(vdo_a) i(vso_a) i(vdo_b) i(vso_b)
 
 .control
-tran 50n 300u uic
+tran 50n 240u uic
 let iq_a = (i(vdo_a) + i(vso_a)) * 10 / 21
 let iq_b = (i(vdo_b) + i(vso_b)) * 10 / 21
 set wr_singlescale

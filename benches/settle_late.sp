@@ -31,7 +31,6 @@ vinp inp_s 0 pwl(0 0 10u {vdd/2})
 vinn inn_s 0 pwl(0 0 10u {vdd/2})
 iref vdd iref pwl(0 0 10u 10u)
 riref vdd iref 100meg
-vclk clk_s 0 sin({vddd/2} {vddd/2} 2meg)
 vrst rst_s 0 pwl(0 0 32u 0 32.001u {vddd})
 ven en_s 0 {vddd}
 vacq acq_s 0 {vddd}

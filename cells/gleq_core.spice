@@ -20,13 +20,10 @@ xpmfp vss py sp vdd sg13_hv_pmos w=10u l=0.4u ng=1 as=3.4p ad=3.4p ps=20.68u pd=
 xpmfn vdd py sp vss sg13_hv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ clamp: sources the reference's excess, up to 10 uA; the two clamps keep px within 0.2 V and sp at vag
 xpi2n pz py vss vss sg13_hv_nmos w=0.3u l=1.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ inverter, trips at 1.4 to 1.5 V inside the clamps' 0.4 to 2.7 V window; l = 1.5u keeps its leak at the window's edges under 0.2 uA
 xpi2p pz py vdd vdd sg13_hv_pmos w=0.6u l=1.5u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xpi4n pz2 pz vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ inverter for the polarity, and pz2 for the hysteresis switch
+xpi4n pz2 pz vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ inverter for the polarity
 xpi4p pz2 pz vdd vdd sg13_hv_pmos w=1.25u l=0.4u ng=1 as=0.425p ad=0.425p ps=3.18u pd=3.18u
 xpi3n cmpp pz2 vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ output inverter on vddd, 0.8 ns into 20 fF at ss 1.08 V; its 0 to vdd input leaves no static current
 xpi3p cmpp pz2 vddd vddd sg13_hv_pmos w=2.5u l=0.4u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u
-xpmh1 ph pb vdd vdd sg13_hv_pmos w=1u l=10u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ hysteresis current, 0.1 uA, steered so that its drain hardly moves
-xpmh2 px pz2 ph vdd sg13_hv_pmos w=0.3u l=0.4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ into px while cmpp = 1
-xpmh3 vss pz ph vdd sg13_hv_pmos w=0.3u l=0.4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ to vss while cmpp = 0
 
 * nmos-side current comparator
 xnmr nx pb vdd vdd sg13_hv_pmos w=20.25u l=2u ng=1 as=6.885p ad=6.885p ps=41.18u pd=41.18u $ 10.125 uA reference, 1.25% over the pb diode, the other edge of the 2.5% window; one finger like the pb diode; nx sits 0.2 V below the pb level, threshold 0.997 of the rail; 40 um2, 0.5% sigma
@@ -42,11 +39,6 @@ xnmfn vdd ny sn vss sg13_hv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=
 xnmfp vss ny sn vdd sg13_hv_pmos w=6u l=0.4u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u $ clamp: sinks the reference's excess, 10 uA at ss -40 C; the two clamps keep nx within 0.1 V and sn at vag
 xni2n nz ny vss vss sg13_hv_nmos w=0.3u l=2.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ inverter, trips at 1.5 to 1.65 V inside the clamps' 0.3 to 2.5 V window; leaks 0.6 uA at the upper edge at ff -40 C
 xni2p nz ny vdd vdd sg13_hv_pmos w=0.6u l=1.5u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xni4n nz2 nz vss vss sg13_hv_nmos w=0.3u l=0.45u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ complement of nz for the hysteresis switches
-xni4p nz2 nz vdd vdd sg13_hv_pmos w=0.6u l=0.4u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 xni3n cmpn nz vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ output inverter on vddd, 0.8 ns into 20 fF at ss 1.08 V; its 0 to vdd input leaves no static current
 xni3p cmpn nz vddd vddd sg13_hv_pmos w=2.5u l=0.4u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u
-xnmh1 nh nb vss vss sg13_hv_nmos w=0.3u l=10u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ hysteresis current, 0.09 uA, steered so that its drain hardly moves
-xnmh2 nx nz2 nh vss sg13_hv_nmos w=0.3u l=0.45u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ out of nx while cmpn = 1
-xnmh3 vdd nz nh vss sg13_hv_nmos w=0.3u l=0.45u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ from vdd while cmpn = 0
 .ends gleq_core

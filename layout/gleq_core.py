@@ -399,9 +399,7 @@ def draw(path):
               ("xpmc", 1.1, 0.5, "sp", "pvcas", "px"), ("xpmc", 1.1, 0.5, "sp", "pvcas", "px"),
               ("xpmc", 1.1, 0.5, "sp", "pvcas", "px"), ("dummy", 1.1, 0.5, "vdd", "vdd", "vdd"),
               ("xpml", 8, 2, "vdd", "pb", "py"), ("xpmfp", 10, 0.4, "sp", "py", "vss"),
-              ("xpi2p", 0.6, 1.5, "vdd", "py", "pz"), ("xpi4p", 1.25, 0.4, "vdd", "pz", "pz2"),
-              ("xpmh1", 1, 10, "vdd", "pb", "ph"), ("xpmh2", 0.3, 0.4, "ph", "pz2", "px"),
-              ("xpmh3", 0.3, 0.4, "ph", "pz", "vss")]
+              ("xpi2p", 0.6, 1.5, "vdd", "py", "pz"), ("xpi4p", 1.25, 0.4, "vdd", "pz", "pz2")]
     p_vddd = [("xpi3p", 2.5, 0.4, "vddd", "pz2", "cmpp")]
     p_passives = {"hold": ("pvcas", 10), "zero": ("pyz", 11), "resistor": ("py", "pyz")}
     n_nmos = [("dummy", 1.2, 0.5, "vss", "vss", "vss"),
@@ -410,12 +408,11 @@ def draw(path):
               ("xnmc", 1.2, 0.5, "sn", "nvcas", "nx"), ("xnmc", 1.2, 0.5, "sn", "nvcas", "nx"),
               ("xnmc", 1.2, 0.5, "sn", "nvcas", "nx"), ("dummy", 1.2, 0.5, "vss", "vss", "vss"),
               ("xnml", 4.8, 4, "vss", "nb", "ny"), ("xnmfn", 2, 0.5, "sn", "ny", "vdd"),
-              ("xni2n", 0.3, 2.5, "vss", "ny", "nz"), ("xni4n", 0.3, 0.45, "vss", "nz", "nz2"),
-              ("xni3n", 1, 0.45, "vss", "nz", "cmpn"), ("xnmh1", 0.3, 10, "vss", "nb", "nh"),
-              ("xnmh2", 0.3, 0.45, "nh", "nz2", "nx"), ("xnmh3", 0.3, 0.45, "nh", "nz", "vdd")]
+              ("xni2n", 0.3, 2.5, "vss", "ny", "nz"),
+              ("xni3n", 1, 0.45, "vss", "nz", "cmpn")]
     n_pmos = [("xnmr", 20.25, 2, "vdd", "pb", "nx"), ("xnmbp", 4, 2, "vdd", "pb", "nvcas"),
               ("xnma", 1, 1, "vdd", "nx", "ny"), ("xnmfp", 6, 0.4, "sn", "ny", "vss"),
-              ("xni2p", 0.6, 1.5, "vdd", "ny", "nz"), ("xni4p", 0.6, 0.4, "vdd", "nz", "nz2")]
+              ("xni2p", 0.6, 1.5, "vdd", "ny", "nz")]
     n_vddd = [("xni3p", 2.5, 0.4, "vddd", "nz", "cmpn")]
     n_passives = {"hold": ("nvcas", 10), "zero": ("nyz", 10), "resistor": ("ny", "nyz")}
 

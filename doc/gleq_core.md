@@ -15,7 +15,7 @@ configuration is signoff/gleq_core.toml (kind analog), which includes the locked
 | gp, gn | gates of MP and MPS, of MN and MNS (metal 2 at the left edge) |
 | out | the output, the drains of MP and MN (metal-3 bus between the arrays) |
 | vag | analog ground: sources of the two cascode replicas |
-| nb, pb | bias from gleq_bias: the comparators' 10 uA references, loads and hysteresis currents |
+| nb, pb | bias from gleq_bias: the comparators' 10 uA references and loads |
 | cmpp, cmpn | comparator outputs at VDDD levels, high while the sensed current exceeds its threshold |
 | vddo, vsso | sources of MP and MPS (and MP's n-well), of MN and MNS; the benches read Iq here |
 | vdd, vddd, vss | comparator supply, output-inverter supply, and the substrate, tapped by vss alone |
@@ -41,34 +41,39 @@ each channel; metal-4 columns join a net's tracks in different channels.
 
 ## Sign-off
 
-`signoff run signoff/gleq_core.toml -j 2` gives SIGNOFF PASS: the kit's KLayout deck (main and extra rules)
-finds no violation, LVS matches 44 devices and 13 ports, and the extraction adds 624.0 fF of wiring. The cell
-is 48.4 um by 204.5 um (9,890 um2).
+`signoff run signoff/gleq_core.toml` gives SIGNOFF PASS: the kit's KLayout deck (main and extra rules) finds
+no violation, LVS (netgen) matches the circuits uniquely with 49 devices and 26 nets on each side, and the
+extraction adds 207 capacitors, 572.6 fF of wiring in all (summed from the extracted netlist). The cell is
+42.2 um by 201.5 um (8,503 um2).
 
 iq_trip is the output-stage current at which each comparator turns over: 160 to 240 uA at every corner, on
 the extracted netlist. benches/core.sp finds the gate voltage of 200 uA in each device with the other device
 off, then sweeps the gate 40 mV either side of it at 2 mV/us, up and back, and takes the mean of the two
-crossings of the comparator's output, so that the hysteresis and the comparator's delay cancel. The current is
+crossings of the comparator's output, so that the comparator's delay cancels. The current is
 read at the vddo or vsso pin, less the sense device's 1/21 share. Halving the sweep rate moves the result by
 0.04 uA.
 
 | corner | P comparator, extracted | P, schematic | N comparator, extracted | N, schematic |
 |---|---|---|---|---|
-| tt (3.3 V, 27 C) | 197.00 uA | 197.06 uA | 201.49 uA | 201.44 uA |
-| ss_hot (3.135 V, 105 C) | 197.48 uA | 197.50 uA | 201.62 uA | 201.57 uA |
-| ss_cold (3.135 V, -40 C) | 197.19 uA | 197.16 uA | 201.45 uA | 201.40 uA |
-| ff_cold (3.465 V, -40 C) | 196.59 uA | 196.73 uA | 201.32 uA | 201.29 uA |
+| tt (3.3 V, 27 C) | 197.98 uA | 198.05 uA | 202.37 uA | 202.34 uA |
+| ss_hot (3.135 V, 105 C) | 198.46 uA | 198.49 uA | 202.61 uA | 202.58 uA |
+| ss_cold (3.135 V, -40 C) | 198.18 uA | 198.17 uA | 202.23 uA | 202.20 uA |
+| ff_cold (3.465 V, -40 C) | 197.61 uA | 197.72 uA | 202.09 uA | 202.08 uA |
+
+Extracted: `signoff run signoff/gleq_core.toml`; schematic: `signoff sim signoff/gleq_core.toml core
+--schematic`, each at the four corners.
 
 The two thresholds are 2.5% apart by design (9.875 uA and 10.125 uA references), which leaves the quiescent
-loop a window to rest in. The two crossings lie 4.3 to 5.3 uA of output current apart at the sweep rate used.
-At tt, extracted, half the rate brings that to 3.4 uA (P) and 4.0 uA (N), so about 2 uA is the comparator's
-delay and the hysteresis itself is about 2.4 uA (P) and 2.9 uA (N).
+loop a window to rest in. The comparators have no hysteresis: the switched hysteresis current that the first
+drawing had was taken out, since its sub-nanosecond steering edges stopped co-simulated runs (doc/failures.md).
+The two crossings lie 2.1 to 2.6 uA of output current apart on the schematic at the sweep rate used
+(iq_gap_ua), which is the comparator's delay at 2 mV/us.
 
 Over 30 fixed-seed mismatch samples at tt on the extracted netlist (`signoff sim signoff/gleq_core.toml core
---corner tt --samples 30`, not a locked row), the P trip has a mean of 196.3 uA and a sigma of 3.5%, the N trip
-201.5 uA and 2.6%. Each includes the sense mirror and the reference against the bias diode. Their 3 sigma
-(10.4% and 7.8%) stands against the plan's 6% for the sense mirror and 6% for the threshold, 8.5% together,
-so the P side is over its share; 30 samples estimate a sigma to about 13%.
+--corner tt --samples 30`, not a locked row), the P trip has a mean of 198.4 uA and a sigma of 3.0% (184.2 to
+208.2 uA), the N trip 203.4 uA and 2.1% (192.3 to 209.9 uA). Each includes the sense mirror and the reference
+against the bias diode. Their 3 sigma (9.1% and 6.3%) stands against the plan's 6% for the sense mirror and 6%
+for the threshold, 8.5% together, so the P side is over its share; 30 samples estimate a sigma to about 13%.
 
 A planted fault, tests/faults/sense_extra_finger.patch, draws MPS with two fingers; LVS reports its width as
 60 um against 30 um in the schematic, and signoff counts the fault as caught.
