@@ -1,6 +1,6 @@
 * one half of the driver for AC runs of its main loop: the loop broken between the output and its feedback resistor
 * (v(fb) = v(out) + vinj), the detector's outputs held low, and HOLD set by a bench source
-* the deck brings .param vdd vddd rl offset gain iq_target and its control section
+* the deck brings .param vdd vddd rl offset and its control section
 
 .include ../cells/gleq_half.spice
 
@@ -26,11 +26,8 @@ rpreset preset up 1
 ccmpp cmpp 0 5f
 ccmpn cmpn 0 5f
 
-* HOLD from the replica's preset level, moved by offset, plus a servo of gain volts per ampere of Iq's error
-* against iq_target (gain = 0: none), kept within the supplies. A deck with a servo finds the operating point
-* with it, then sets offset to the HOLD it found and gain to 0 before the AC run, so that no servo acts at the
-* frequencies swept.
-bhold xa.hold 0 v = max(0, min({vdd}, v(xa.rep) + {offset} + {gain} * ({iq_target} - (i(vdo) + i(vso)) * 10 / 21)))
+* HOLD at the replica's preset level, moved by offset
+bhold xa.hold 0 v = v(xa.rep) + {offset}
 
 * the half-load returns to an ideal mid-supply, apart from the VAG pin, whose 10 ohm would feed it back into stage1
 vmid mid 0 {vdd/2}

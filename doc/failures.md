@@ -101,22 +101,32 @@ Each entry is a failure met while designing GLEQ: what was seen, why, and what w
 - Fix: every bench starts from a supply ramp with uic, and the loop gain is measured in the time domain (tones
   injected at a frozen, settled point) instead of by an AC analysis.
 
-## Runs stopped with "timestep too small" in co-simulation (open)
-- Symptom: the pm bench stopped at 160 us at tt. In a whole run with xtrtol = 3, 8 of the 30 idle mismatch
-  samples, idle at ff_cold, thd at ss_cold and settle at ff_cold stopped too, with "cause unrecorded" or
-  "trouble with node" at a detector output (up_a, dn_a), a comparator's output stage (xcmpp.z2) or a supply.
-  A run that stops does so again at the same time (ss_cold idle: 38.6472 us twice); a change elsewhere in the
-  deck, even its stop time, moves or removes the stop, so the stops look random across runs.
-- Cause: not found. The stops sit at digital events: a detector output edge or a comparator edge crossing the
-  input bridge. d_cosim can't step back when the analog solver rejects a step ("XSPICE time is behind vtime").
-- Tried: trtol 1 (xtrtol) stopped mismatch sample 3, which ran at 3; trtol 1 with a d_cosim output delay of
-  100 ns stopped about half the mismatch samples, and thd and pm at tt, mostly at detector outputs. On that
-  ss_cold idle run, detector output edges of 1 ns instead of 0.2 ns left the stop where it was, and 20 fF more
-  on the detector outputs moved it 13 us later.
-- Kept: the input bridge switches in 1 ns (with 10 ps, pm stopped at 160 us), xtrtol = 3, and trtol 1 in the pm
-  deck, which ran through at tt with it. In the whole run of .ci/run on a clean clone, 7 of the 30 idle mismatch
-  samples, idle at ff_cold, thd at ss_cold and settle at ff_cold and ss_cold still stop; each is listed in
-  signoff/pending, since a run that stops gives no figure and fails its row.
+## Runs stopped with "timestep too small" in co-simulation
+- Symptom: co-simulated runs stopped with "timestep too small" at a digital event, and the row had no figure. In
+  the whole run of the first landing 11 of about 50 runs stopped (7 of the 30 idle mismatch samples at tt, idle
+  and settle at ff_cold, thd and settle at ss_cold). A run that stops does so again at the same time, and a change
+  anywhere in the deck moves or removes its stop, so single runs prove nothing: each step below is judged by a
+  count.
+- Cause, first part: the comparators' switched hysteresis. The core bench alone (benches/core.sp, no co-simulation)
+  stopped at comparator edges in 6 of 96 runs with the hysteresis current steered by sub-nanosecond switches, and in
+  none of 32 without it; an idle run of the 30 mismatch samples at tt without it had no stop in the 19 samples it
+  reached before it was ended, where 7 of 30 had stopped with it. The hysteresis was taken out of gleq_core (the
+  window between the two thresholds, 2.5%, keeps the loop from resting at either comparator's trip).
+- Cause, second part: d_cosim's output delay. d_cosim can't roll back, so it runs the logic only once the
+  analog solver has accepted a step (ngspice's src/xspice/icm/digital/d_cosim/cfunc.mod, read for this); when the
+  logic's output then lies more than its delay (1 ns by default) before the end of that step, it cuts the step
+  back to a third of the delay after the event with a temporary breakpoint. With the 2 MHz clock as a digital
+  source, every stop sat exactly on a detector input event, a clock edge at k x 250 ns + 1 ns: pm at tt at
+  13.251 us, thd at tt at 60.751 us, and 6 of the first 15 idle samples at tt (samples 1, 4, 5, 7, 8 and 14, at
+  25.251 to 34.251 us), naming up_a, dn_a, dn_b, cmpn_b or vdd. With the delay at 100 ns, above the largest
+  step of any bench (50 ns), 2 of the 30 samples still stopped, at 65.351 and 31.851 us: on the detector's
+  output events 100 ns after a clock edge, where the dac bridge starts its 0.2 ns edge. With 1 ns edges those two
+  runs, and the six that had stopped with the 1 ns delay, all ran through.
+- Fix: gleq_core without hysteresis; in benches/driver.inc the 2 MHz clock is a digital source (d_osc) in place
+  of a sine through the input bridge, the detector's output delay is 100 ns and its output edges 1 ns. The delay
+  shifts every detector output by a fifth of a clock period, the same for every output, and shortens the time from a
+  pulse's end to the next decision by 100 ns; the slower edges lengthen the shifters' overlap, the harsher case. The
+  per-bench trtol of 1 in the pm deck is gone. Count after the fix: given in the review table (D1).
 
 ## A half started low never converged, and the settling figure passed it
 - Symptom: in the reach bench at tt, the half started 0.3 V below its preset stayed at 0.08 uA for 250 us, yet
@@ -164,3 +174,41 @@ Each entry is a failure met while designing GLEQ: what was seen, why, and what w
   the 30 mismatch samples at tt the open-loop Iq now lies between 90.7 uA and 3.70 mA. The cost: THD at tt rose
   from -79.75 to -78.17 dBc (the clamp takes over at each crossover of the 3 Vpp swing) and the supply power from
   2.13 to 2.33 mW (the replicas' 10 uA and the 5 uA references, four of each).
+
+## The clock held every step to 35 ns
+- Symptom: an idle run took 9,000 to 14,600 time points, about 4 to 5 CPU-minutes; once the loop had settled, the
+  steps stayed near 35 ns (28 points per microsecond) with nothing moving.
+- Cause: the 2 MHz sine that fed the detector's clock through the input bridge; the truncation error on the
+  clock node set the step. With its 10 fF taken to 2 fF the steps grew little.
+- Fix: the clock is a digital source (d_osc) that reaches the detector alone and no analog node. At tt the settled
+  steps are 50 ns (the deck's step limit) and an idle run of 160 us took 95 s of wall time against 198 s.
+
+## Phase margin in the time domain cost 18 minutes a run
+- Symptom: the pm bench (double injection of ten tones up to 3 MHz, four 30 us windows) needed 36,953 time points at
+  tt, 1,081 s on one core (other runs shared the machine); with its step limit at 20 ns it had used 9.7 CPU-minutes,
+  unfinished, when it was stopped. Four corners of pm and two of pm_range would have taken about 100 of the 160
+  CPU-minutes that CI has for its main phase.
+- Cause: the tones' truncation error held the steps to 3 to 5 ns inside the windows, whatever the step limit.
+- Fix: pm and pm_range measure one half's loop gain by AC (benches/half_ac.inc): the loop is broken between the
+  output and its feedback resistor, the detector's outputs are held low, and a DC servo on HOLD sets Iq (200 uA
+  for pm, 2 mA for pm_range's high end) for the operating point alone. With the whole driver, no operating
+  point converged (the entry "Operating point of the whole driver"); one half without the co-simulated detector
+  converges. At tt without the load the two methods agree: 75.87 deg at 1.227 MHz by AC against 74.76 and 74.95
+  deg at 1.217 and 1.221 MHz in the time domain. With the load they differ as their loads do: the time-domain
+  bench put 500 ohm from one half's output to the other half's, which moved with it, where the AC bench puts the
+  differential-mode 250 ohm to the load's midpoint: 63.02 deg at 0.895 MHz against 68.91 to 69.67 deg at
+  1.01 MHz. At the low end of pm_range (HOLD 0.3 V below its preset) the AC figure without the load is lower
+  than the time-domain one: 66.36 deg at tt and 53.75 to 54.07 deg at ss_hot, against 75.88 and 68.89 deg.
+  gleq/measure/pm.py and its tests went with the time-domain benches.
+
+## Operating points of one half failed at ss_cold
+- Symptom: the loop bench's operating point failed at ss_cold and ff_cold for some HOLD offsets: gmin stepping,
+  source stepping and the transient operating point all ended with "timestep too small". Which offsets failed
+  depended on the order in which the cases ran; the first case alone converged.
+- Cause: not found. A guess, not shown: at -40 C the latches and comparators leak so little that some nodes
+  have almost no conductance once their devices are off.
+- Fix: a 1e12 ohm shunt from every node to ground (.options rshunt) in benches/half_ac.inc, which moves Iq by
+  under 0.01%; with it every case converges at every corner, though at ss_cold still through ngspice's transient
+  operating point, which signoff notes. A nodeset on the shifters' latches let the first operating point
+  converge directly, but not the one that the AC analysis makes for itself.
+
