@@ -119,47 +119,51 @@ was made by gleq/plots/spectrum.py from the tt run above:
 
 ## Set-up and use
 
-On a fresh machine with ngspice, Verilator, the IHP SG13G2 kit under $PDK_ROOT and `signoff` installed:
+On a fresh machine with ngspice, Verilator, the IHP SG13G2 kit under $PDK_ROOT and `signoff` installed, two
+commands do all the set-up:
 
     make driver     # the main job: the whole driver at typical; idle and THD figures, spectrum to build/
+    make test       # what CI runs: pytest, then `signoff run` on each configuration in signoff/
+
+and, while designing or outside CI:
+
     make layout     # the drawn core, build/gds/gleq_core.gds
-    make test       # what CI runs: pytest, then `signoff run` on each configuration in signoff/, whole
-    make crossings  # outside CI: idle with transistors and passives at opposite corners, to build/crossings/
+    make crossings  # idle with transistors and passives at opposite corners, to build/crossings/
 
 `.ci/run` installs the Python packages (requirements.txt, pinned), builds the tables and the co-simulation
-library, runs `make test` and prints signoff/pending.
+library, runs `make test`, prints signoff/pending and its own wall time.
 
 ### signoff
 
 The project needs the `signoff` command (`signoff help`). It runs the benches in benches/ at the corners and
-mismatch samples of signoff/gleq.limits.toml (the project's copy of the locked rows) and judges each figure.
-Only SIGNOFF PASS on its last line is signed off; SIGNOFF OPEN means that everything that failed stands in
-signoff/pending, with its reason.
+mismatch samples of signoff/gleq.limits.toml and signoff/gleq_core.limits.toml (the project's copies of the
+locked rows), checks the drawn core (DRC, LVS, extraction) and judges each figure. Only SIGNOFF PASS on its last
+line is signed off; SIGNOFF OPEN means that everything that failed stands in signoff/pending, with its reason.
 
 ## Layout of the project
 
 | path | what |
 |---|---|
-| cells/ | one block a file (gleq_bias, gleq_stage1, gleq_ea_p, gleq_ea_n, gleq_out, gleq_cmp_p, gleq_cmp_n, gleq_cp, gleq_buf, gleq_lsu) and the levels gleq_half, gleq |
-| benches/ | ngspice decks: idle, settle, thd, pm, reach, pm_range, settle_late, peak; driver.inc holds the sources' impedances and the co-simulated phase detectors |
+| cells/ | one block a file (gleq_bias, gleq_stage1, gleq_ea_p, gleq_ea_n, gleq_core, gleq_cp, gleq_buf, gleq_lsu) and the levels gleq_half, gleq |
+| benches/ | ngspice decks: idle, settle, thd, reach, settle_late (co-simulated, through driver.inc); pm, pm_range, loop (AC on one half, through half_ac.inc); buf, peak, core (blocks) |
 | rtl/ | gleq_pd.sv (one half's phase detector) and gleq_pd_pair.sv (both halves, one vector, for d_cosim) |
-| gleq/sizing/ | gm/ID and inverter-delay sweeps through ngspice (`make tables`), and the look-up used when sizing |
-| gleq/measure/ | THD, settling and phase margin from what the decks write; tests in tests/ |
-| signoff/ | gleq.toml (configuration), gleq.limits.toml (locked rows), pending (what is open) |
-| doc/design_review.rst | the design review's findings; docs/review.md: the test or run that covers each |
-| docs/failures.md | each design failure met: symptom, cause, fix |
 | layout/ | gleq_core.py draws the core from the kit's PCells (`make layout`); plot.py renders a GDS to PNG |
-| doc/gleq_core.md | the drawn core: floorplan, sign-off and trip points; signoff/gleq_core.toml is its configuration |
-| tests/faults/ | planted faults, patches applied to a copy by `signoff run` |
+| gleq/sizing/ | gm/ID and inverter-delay sweeps through ngspice (`make tables`), and the look-up used when sizing |
+| gleq/measure/ | THD and settling from what the decks write; tests in tests/ |
+| gleq/plots/ | the THD spectrum plot |
+| signoff/ | gleq.toml and gleq_core.toml (configurations), their .limits.toml (locked rows), pending (what is open) |
+| doc/ | design_review.rst (the review's findings, each with its run and status), failures.md (each design failure: symptom, cause, fix), gleq_core.md (the drawn core), plots |
+| tests/ | pytest of the measurements; cases/ (inputs the project wrote), faults/ (planted faults, patches that `signoff run` applies to a copy) |
 
 ### Choices worth knowing
 
-- The bench's 2 MHz clock is a sine through 50 ohm, thresholded by the digital bridge at 30% and 70% of VDDD:
-  a trapezoid sets two simulator breakpoints every 125 ns and slows every run.
-- The phase margin is measured in the time domain (pm bench, gleq/measure/pm.py): the whole driver's operating
-  point does not converge in .op, since Iq depends exponentially on the hold voltage. The pm bench lets the
-  loop settle, freezes it (EN = 0), then injects a voltage and a current between each output and its feedback
-  resistor (the double injection of Middlebrook), with and without the 500 ohm load.
+- The benches' 2 MHz clock is a digital source (d_osc) that feeds the co-simulated detector alone: a clock on an
+  analog node held every time step to about 35 ns, and the detector's output delay (100 ns) must exceed the
+  largest time step, or d_cosim cuts steps back until ngspice stops (doc/failures.md).
+- Phase margins come from AC runs of one half (benches/half_ac.inc) with the detector's outputs held and HOLD set
+  by a search for the wanted Iq. The whole driver's operating point does not converge in .op, since Iq depends
+  exponentially on HOLD through the co-simulated loop; one half without the detector converges (at ss_cold
+  through ngspice's transient fallback).
 - The sizing look-up is a short numpy interpolation over the swept tables (gleq/sizing/lookup.py), not pygmid:
   the tables come from the kit's own PSP models through the same ngspice as the benches, and a 2-D interpolation
   in gm/ID and L is all the sizing needs.

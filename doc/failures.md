@@ -190,15 +190,17 @@ Each entry is a failure met while designing GLEQ: what was seen, why, and what w
   CPU-minutes that CI has for its main phase.
 - Cause: the tones' truncation error held the steps to 3 to 5 ns inside the windows, whatever the step limit.
 - Fix: pm and pm_range measure one half's loop gain by AC (benches/half_ac.inc): the loop is broken between the
-  output and its feedback resistor, the detector's outputs are held low, and a DC servo on HOLD sets Iq (200 uA
-  for pm, 2 mA for pm_range's high end) for the operating point alone. With the whole driver, no operating
+  output and its feedback resistor, the detector's outputs are held low, and HOLD is set by a secant search on
+  ln(Iq) over a few operating points (200 uA for pm, 2 mA for pm_range's high end). A DC servo on HOLD in its
+  place left Iq at 170 uA at ss_cold, where the operating point comes from ngspice's transient fallback. With the whole driver, no operating
   point converged (the entry "Operating point of the whole driver"); one half without the co-simulated detector
   converges. At tt without the load the two methods agree: 75.87 deg at 1.227 MHz by AC against 74.76 and 74.95
   deg at 1.217 and 1.221 MHz in the time domain. With the load they differ as their loads do: the time-domain
   bench put 500 ohm from one half's output to the other half's, which moved with it, where the AC bench puts the
   differential-mode 250 ohm to the load's midpoint: 63.02 deg at 0.895 MHz against 68.91 to 69.67 deg at
   1.01 MHz. At the low end of pm_range (HOLD 0.3 V below its preset) the AC figure without the load is lower
-  than the time-domain one: 66.36 deg at tt and 53.75 to 54.07 deg at ss_hot, against 75.88 and 68.89 deg.
+  than the time-domain one: 66.36 deg at tt and 53.75 to 54.07 deg at ss_hot, against a worst of 75.88 deg (tt)
+  and 68.89 deg (ss_hot) over the time-domain bench's four figures.
   gleq/measure/pm.py and its tests went with the time-domain benches.
 
 ## Operating points of one half failed at ss_cold
