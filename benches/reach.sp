@@ -1,5 +1,6 @@
-* GLEQ reach: HOLD started at each end of its range, the two halves at opposite ends, then the loop from there
-* settling counts from 10 us, when HOLD is let go
+* GLEQ reach: HOLD started at each end of its range, half A 0.3 V above its preset and half B 0.3 V below, then
+* the loop from there; settling counts from 10 us, when HOLD is let go. At the corners the halves are the same
+* circuit, so one run serves both ends; the halves share the one co-simulated detector pair
 
 .include ../cells/gleq.spice
 .include driver.inc
@@ -48,13 +49,5 @@ let iq_b = (i(vdo_b) + i(vso_b)) * 10 / 21
 meas tran hold_a_start find v(xdut.xa.hold) at=9u
 meas tran hold_b_start find v(xdut.xb.hold) at=9u
 wrdata reach_a_high.txt iq_a iq_b
-alterparam offset = -0.3
-reset
-tran 50n 250u uic
-let iq_a = (i(vdo_a) + i(vso_a)) * 10 / 21
-let iq_b = (i(vdo_b) + i(vso_b)) * 10 / 21
-meas tran hold_a_low find v(xdut.xa.hold) at=9u
-meas tran hold_b_high find v(xdut.xb.hold) at=9u
-wrdata reach_a_low.txt iq_a iq_b
 .endc
 .end

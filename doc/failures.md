@@ -126,7 +126,16 @@ Each entry is a failure met while designing GLEQ: what was seen, why, and what w
   of a sine through the input bridge, the detector's output delay is 100 ns and its output edges 1 ns. The delay
   shifts every detector output by a fifth of a clock period, the same for every output, and shortens the time from a
   pulse's end to the next decision by 100 ns; the slower edges lengthen the shifters' overlap, the harsher case. The
-  per-bench trtol of 1 in the pm deck is gone. Count after the fix: given in the review table (D1).
+  per-bench trtol of 1 in the pm deck is gone.
+- Count after the fix, and what is left: with 1 ns edges, 1 of the 34 idle runs stopped (sample 22 at 16.85 us);
+  with 5 ns, of the 34 idle, 4 thd and 4 settle runs only sample 30 stopped (16.35 us), again on a detector
+  output event (`signoff sim signoff/gleq.toml idle thd settle reach settle_late -j 7`, each time). On sample 30, trtol 1 runs through (with 65% more time points, which CI's
+  budget can't carry); trtol 2, a minimum breakpoint gap of 1e-14 or 1e-10 s (minbreak), and 5 ns edges did
+  not; d_cosim with irreversible = 0 ran through only because the logic then never runs (its code advances
+  the logic in the accepted-step call alone). At reltol 1e-5 the thd run at tt still stops, at 11.35 us on
+  preset_a's event. So the stops are made rare, not removed: the remaining cause lies in how ngspice's dac
+  bridge and d_cosim meet at an output event, which the project can't mend; sample 30 stands in
+  signoff/pending.
 
 ## A half started low never converged, and the settling figure passed it
 - Symptom: in the reach bench at tt, the half started 0.3 V below its preset stayed at 0.08 uA for 250 us, yet
