@@ -20,8 +20,8 @@ vso vsso 0 0
 * the same with the gates driven by ea_p and ea_n themselves, from stage1 with its input 50 mV off VAG:
 * what the amplifiers reach into the core's gates
 xstage1 s vag v1 n1 pb vdd 0 gleq_stage1
-xeap v1 vag gpe nb vdd 0 gleq_ea_p
-xean v1 vag gne pb vdd 0 gleq_ea_n
+xeap v1 vag gpe nb pb vdd 0 gleq_ea_p
+xean v1 vag gne nb pb vdd 0 gleq_ea_n
 xcoree gpe gne oute vag nb pb cmppe cmpne vddoe vssoe vdd vddd 0 gleq_core
 vs s_s 0 {drive > 0.5 ? vdd/2 - 0.05 : vdd/2 + 0.05}
 rs s_s s 1k
