@@ -28,7 +28,7 @@ foreach load 250 1e9
   set y0 = "$&y"
   let x = -y / 13
   set x1 = "$&x"
-  repeat 6
+  repeat 4
     alterparam offset = $x1
     reset
     op

@@ -43,7 +43,7 @@ sforce_b xdut.xb.hold force_b force_on 0 bench_switch
 .control
 set wr_singlescale
 set wr_vecnames
-tran 50n 250u uic
+tran 50n 230u uic
 let iq_a = (i(vdo_a) + i(vso_a)) * 10 / 21
 let iq_b = (i(vdo_b) + i(vso_b)) * 10 / 21
 meas tran hold_a_start find v(xdut.xa.hold) at=9u

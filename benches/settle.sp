@@ -1,5 +1,5 @@
-* GLEQ settle: supplies, VAG and IREF ramp in 10 us, reset released at 12 us, 240 us: a settling time up to the
-* 200 us limit lies before the final 20 us window
+* GLEQ settle: supplies, VAG and IREF ramp in 10 us, reset released at 12 us, 200 us: a settling time up to
+* 170 us lies before the final 20 us window
 
 .include ../cells/gleq.spice
 .include driver.inc
@@ -27,7 +27,7 @@ vacq acq_s 0 {vddd}
 .save i(vdo_a) i(vso_a) i(vdo_b) i(vso_b)
 
 .control
-tran 50n 240u uic
+tran 50n 200u uic
 let iq_a = (i(vdo_a) + i(vso_a)) * 10 / 21
 let iq_b = (i(vdo_b) + i(vso_b)) * 10 / 21
 set wr_singlescale

@@ -1,5 +1,5 @@
 * GLEQ thd: idle run for each half's settled HOLD, then HOLD preset there, ACQ = 0, 3 Vpp at 10 kHz from 10 us; the post
-* analyses the period from 30 us, and 25 ns steps resolve a 10 kHz period by 4,000 points
+* analyses the period from 20 us, and 25 ns steps resolve a 10 kHz period by 4,000 points
 
 .include ../cells/gleq.spice
 .include driver.inc
@@ -38,9 +38,9 @@ sforce_b xdut.xb.hold force_b force_on 0 bench_switch
 
 .control
 save v(xdut.xa.hold) v(xdut.xb.hold)
-tran 50n 80u uic
-meas tran hold_a_idle avg v(xdut.xa.hold) from=60u to=80u
-meas tran hold_b_idle avg v(xdut.xb.hold) from=60u to=80u
+tran 50n 60u uic
+meas tran hold_a_idle avg v(xdut.xa.hold) from=40u to=60u
+meas tran hold_b_idle avg v(xdut.xb.hold) from=40u to=60u
 print hold_a_idle hold_b_idle
 alterparam hold_a = $&hold_a_idle
 alterparam hold_b = $&hold_b_idle
@@ -49,7 +49,7 @@ alterparam acquire = 0
 alterparam force = 1
 reset
 save v(outp) v(outn) v(inp) v(inn)
-tran 25n 130u uic
+tran 25n 120u uic
 set wr_singlescale
 set wr_vecnames
 wrdata thd_wave.txt v(outp) v(outn) v(inp) v(inn)

@@ -17,7 +17,7 @@ def find_run(folder, corner):
     return runs[-1]
 
 
-def plot(path, out, f0=10e3, start=30e-6, harmonics=30, title=""):
+def plot(path, out, f0=10e3, start=20e-6, harmonics=30, title=""):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -45,7 +45,7 @@ def main(argv=None):
     parser.add_argument("folder", type=Path, help="signoff's output folder, e.g. build/signoff/gleq")
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--out", type=Path, default=Path("build/thd_spectrum_tt.png"))
-    parser.add_argument("--start", type=float, default=30e-6, help="start of the analysed period, as the thd bench's post")
+    parser.add_argument("--start", type=float, default=20e-6, help="start of the analysed period, as the thd bench's post")
     args = parser.parse_args(argv)
     try:
         path = find_run(args.folder, args.corner)

@@ -3,15 +3,17 @@
 GLEQ is a pseudo-differential class-AB excitation driver for an AC-excited resistive sensor bridge, on IHP
 SG13G2 sg13_hv MOS: 3 Vpp differential into 500 ohm with 100 pF on each output at -60 dBc THD (10 kHz),
 from 3.135 to 3.465 V and -40 to 105 C. Each half is an inverting amplifier of gain -1.42 about an analog
-ground, with rsil feedback resistors, a two-stage Miller first stage, two five-transistor error amplifiers and a
-common-source output stage. The output stage's quiescent current is held at 200 uA by cross-over detection:
+ground, with rsil feedback resistors, a two-stage Miller first stage, two error amplifiers with minimum-current clamps
+and a common-source output stage. The output stage's quiescent current is held at 200 uA by cross-over detection:
 sense mirrors at 1/20, two current comparators against 10 uA, a phase detector in logic sampled at 2 MHz, a
 charge pump onto a 10 pF hold capacitor, and a PMOS follower with an rppd attenuator that turns the hold
 voltage into the offset of the NMOS-side error amplifier.
 
-This milestone is the whole driver at the typical corner on the schematic: every analog block as first-cut
-transistors, the phase detector co-simulated in ngspice through d_cosim. Corners, the drawn core, the model and
-the logic's own benches and flow come later; signoff/pending lists what is open.
+This milestone holds the whole driver at the four sign-off corners and over 30 mismatch samples, with the
+phase detector co-simulated in ngspice through d_cosim, and draws one half's core (output stage, sense devices,
+both comparators: layout/gleq_core.py), whose extracted netlist runs in both halves of every driver bench. The
+other blocks run from their schematics. The model, the logic's own benches and its flow come later;
+signoff/pending lists what is open.
 
 ## Block diagram (one half; the other is the same, driven by the opposite input)
 
@@ -33,89 +35,62 @@ The comparators end on VDDD, so there is no down-shifter (gleq_lsd).
 
 ## Results
 
-Schematic netlists (cells/*.spice, levels cells/gleq_half.spice and cells/gleq.spice), IHP SG13G2 models,
-ngspice with the phase detector co-simulated. Each figure is printed by the bench named, with the command shown.
+Every figure comes from a bench in benches/ through `signoff`, with the extracted gleq_core in both halves and
+the other blocks from their schematics (cells/*.spice), on IHP SG13G2 models. The co-simulated benches (idle,
+thd, settle, reach, settle_late) were run by `signoff sim signoff/gleq.toml idle thd settle reach settle_late -j 7`,
+the AC and block benches by `signoff sim signoff/gleq.toml pm pm_range loop buf peak`; `signoff run
+signoff/gleq.toml`, which CI calls, runs the same decks.
 
-Typical corner (tt: 3.3 V, 27 C, VDDD 1.2 V), made by
-`signoff sim signoff/gleq.toml idle thd settle pm reach --corner tt --samples 0`:
+| figure (limit) | tt | ss_hot | ss_cold | ff_cold | bench |
+|---|---|---|---|---|---|
+| iq, Iq of each output stage (160 to 240 uA) | 199.94 | 202.47 | 202.75 | 200.36 | idle |
+| open-loop Iq at the preset, 8 to 10 us (printed only) | 250.1 | 304.2 | 245.4 | 225.1 | idle |
+| hold_v, each half's settled HOLD (V) | 0.897 | 0.854 | 0.700 | 0.970 | idle |
+| power (at most 6 mW at tt) | 2.338 | 2.235 | 2.237 | 2.466 | idle |
+| thd, 10 kHz, 3 Vpp differential (at most -60 dBc; stretch -70 at tt) | -78.38 | -72.75 | -81.84 | -83.11 | thd |
+| gain (1.3916 to 1.4484; gain_tt 1.4058 to 1.4342) | 1.42123 | 1.42127 | 1.42130 | 1.42118 | thd |
+| settle, Iq within 5% after the supply ramp (at most 200 us); ripple | 17.19; 0.00% | 18.60; 0.00% | 26.29; 0.00% | 16.68; 0.00% | settle |
+| pm with 250 ohm, the differential-mode share of the load (at least 55 deg) | 63.03 | 59.33 | 75.63 | 64.56 | pm |
+| pm without load, the common mode (deg) | 75.87 | 73.32 | 83.54 | 75.81 | pm |
+| ugf_mhz with the load; without | 0.90; 1.23 | 0.61; 0.85 | 1.12; 1.36 | 1.28; 1.75 | pm |
+| iq_op_ua, Iq where pm is taken | 200.0 | 200.0 | 200.0 to 202.6 | 200.0 | pm |
+| gain_margin over HOLD's range and both loads (at least 10 dB) | 24.39 | 26.62 | 17.39 | 16.96 | loop |
+| reach from HOLD 0.3 V off (at most 200 us); final Iq | @REACH_TT@ | @REACH_SSH@ | not asked | not asked | reach |
+| pm_range, low end and 10 Iq, with and without load (at least 55 deg) | 67.38 to 96.77 | 54.07 to 98.48 (missed, listed) | not asked | not asked | pm_range |
+| peak current at 0.8 V headroom (at least 3.3 mA) | not asked | 17.76 to 28.77 mA | 19.31 to 58.59 mA | not asked | peak |
+| VCORR less VAG at the preset (+/-2 mV) | -0.013 | -0.026 | 0.008 | -0.006 | buf |
+| attenuation k_inverse (20 to 40) | 31.41 | 31.47 | 31.06 | 31.35 | buf |
 
-| row (limit) | figure at tt | bench |
-|---|---|---|
-| iq, Iq of each output stage (160 to 240 uA) | 199.32 uA, both halves | idle |
-| iq_open_mc, open-loop Iq beside it (printed only) | 269.5 uA, both halves | idle |
-| power (at most 6 mW) | 2.125 mW | idle |
-| hold_v, each half's settled HOLD | 0.897 V | idle |
-| thd, 10 kHz, 3 Vpp differential (at most -60 dBc; stretch -70) | -79.75 dBc | thd |
-| gain_tt (1.4058 to 1.4342) and gain (1.3916 to 1.4484) | 1.42091 | thd |
-| pm, each half with its load (at least 55 deg) | 64.6 to 71.5 deg (500 ohm load: 67.2, 64.6; without: 71.0, 71.5) | pm |
-| ugf_mhz, unity-gain frequency of the loop | 1.00 to 1.22 MHz | pm |
-| iq_op_ua, Iq where the loop gain is measured | 200.03 uA (idle part of the same run: 200.03 uA) | pm |
-| settle, Iq within 5% after the supply ramp (at most 200 us) | 16.99 us; ripple 0.00% | settle |
-| reach, from HOLD 0.3 V above and below its preset (project row, at most 200 us) | 134.95 us; final Iq 199.28 to 201.48 uA | reach |
+Mismatch, 30 fixed-seed samples at tt (idle): sample 30 stops at 16.35 us ("timestep too small", listed); the 29
+that ran give Iq 186.03 to 212.50 uA (iq_mc, 160 to 240), offset -3.22 to 5.69 mV (offset_mc, +/-20 mV) and an
+open-loop Iq from 89.9 uA to 5.94 mA, which the minimum-current clamps keep from falling further. Noise of the
+rppd attenuator at VCORR, 10 kHz, tt: 18.79 nV/rtHz, of which the resistors give 18.66 and the follower 1.33
+(buf). settle_late (VDDD ramped 20 us after VDD, ss_cold, VDD 3.465 V, VDDD 1.08 V): @SLATE@.
 
-Every corner and the 30-sample mismatch run, made by `signoff run signoff/gleq.toml` (what CI runs):
+The drawn core (doc/gleq_core.md): `signoff run signoff/gleq_core.toml` gives SIGNOFF PASS, DRC clean, LVS
+matched, 8,503 um2, iq_trip 197.61 to 202.61 uA over the four corners on the extracted netlist.
 
-| figure | tt | ss_hot | ss_cold | ff_cold |
-|---|---|---|---|---|
-| iq (uA), both halves | 199.32 | 203.31 | 202.03 | run stops at 30.3 us |
-| open-loop Iq at the preset (uA) | 269.5 | 336.2 | 319.5 | 229.9 |
-| hold_v (V) | 0.897 | 0.854 | 0.700 | run stops |
-| thd (dBc) | -79.75 | -74.07 | run stops at 72.3 us | -84.43 |
-| gain | 1.42091 | 1.42090 | run stops | 1.42093 |
-| pm, worst of the four (deg) | 64.60 | 64.54 | 75.66 | 66.10 |
-| ugf_mhz | 1.22 | 0.86 | 1.53 | 1.75 |
-| iq_op_ua (uA) | 200.03 | 202.85 | 202.25 | 200.46 |
-| settle (us) | 16.99 | 19.16 | run stops at 63.3 us | run stops at 9.4 us |
-| reach (us); final Iq (uA) | 134.95; 199.3 to 201.5 | 176.39; 199.5 to 201.9 | not asked | not asked |
+The spectrum of the THD run is plotted by `make driver` to build/thd_spectrum_tt.png; doc/thd_spectrum_tt.png
+was made from the thd run at tt above by `python -m gleq.plots.spectrum build/signoff/gleq.sim.idle+thd+settle+reach+settle_late --out doc/thd_spectrum_tt.png`.
 
-Mismatch, 30 fixed-seed samples at tt (idle): 7 runs stop (samples 9, 12, 18, 25, 26, 27, 30); the 23 that ran
-give Iq 188.2 to 220.3 uA (rows iq_mc, 160 to 240), offset -3.79 to 4.65 mV (offset_mc, +/-20 mV) and an
-open-loop Iq of 0.095 uA to 2.87 mA. "Run stops" is ngspice ending the run with "timestep too small" (see Known
-problems); such a row has no figure and stands in signoff/pending.
+![THD spectrum at tt](doc/thd_spectrum_tt.png)
 
-### Peak current, the loop's range and the logic supply
+### CI's budget
 
-These project rows come from the design review's R10 to R12, each from one command:
-
-| row (limit) | figure | command |
-|---|---|---|
-| peak, current that MP sources and MN sinks with the output 0.8 V from its rail (at least 3.3 mA; 3.11 mA is needed) | ss_hot 17.77 mA (MP) and 19.79 mA (MN) with the gates at the error amplifiers' budgeted limits, 28.59 and 28.86 mA driven by the amplifiers; ss_cold 19.33, 30.88, 38.11 and 58.67 mA | `signoff sim signoff/gleq.toml peak --corner ss_hot,ss_cold --samples 0` |
-| pm_range, phase margin at Iq/10 (half A) and 10 Iq (half B), with the load and without it (at least 55 deg) | tt: 43.27 and 21.15 deg at 20.0 uA, 75.78 and 74.24 deg at 1978.5 uA; ss_hot: 43.22 and 24.30 deg at 20.0 uA, 73.27 and 71.66 deg at 1934.3 uA: missed at Iq/10 | `signoff sim signoff/gleq.toml pm_range --corner tt --samples 0` (and `--corner ss_hot`) |
-| settle_late, VDDD ramped 20 us after VDD at ss_cold with VDD 3.465 V and VDDD 1.08 V (at most 200 us; HOLD within 5 mV of its preset until reset ends; final Iq 160 to 240 uA) | 5.31 us; 0.03 mV; 201.34 uA | `signoff sim signoff/gleq.toml settle_late --corner ss_cold --at vdd=3.465 --samples 0` |
-
-In pm_range a bench servo draws each HOLD to its target Iq until 80 us and then lets go, with the detectors
-stopped (EN = 0) throughout; the pm bench's injection windows follow, 60 us earlier. settle_late feeds the level
-shifters from the kit's sg13g2_buf_1 on VDDD behind the 2 kohm drivers, so that the detector's outputs fall
-with VDDD as standard cells' would.
-
-### Crossings
-
-Each crossing was run once on the idle bench, outside CI. The mixed process and passive corners, which the
-sign-off corners can't combine, run as an own deck on the kit's corner libraries (`make crossings`, figures in
-build/crossings/).
-
-| crossing | command | iq (uA) | hold_v (V) | vos (mV) | p_mw | result |
-|---|---|---|---|---|---|---|
-| ff, 105 C, 3.135 V, bcs passives | `signoff sim signoff/gleq.toml idle --corner ff_cold --at temp=105 --at vdd=3.135 --samples 0` | 202.15 | 0.956 | 0.00 | 2.044 | met |
-| ss, 105 C, 3.135 V, bcs passives | `make crossings` (ss_bcs_105_3.135_1.08) | 199.01 | 0.853 | 0.00 | 2.016 | met |
-| ff, -40 C, 3.465 V, wcs passives | `make crossings` (ff_wcs_-40_3.465_1.32) | run stops at 47.35 us | | | | failed |
-| ss, -40 C, VDD 3.465 V, VDDD 1.08 V | `signoff sim signoff/gleq.toml idle --corner ss_cold --at vdd=3.465 --samples 0` | run stops at 41.78 us | | | | failed; settle_late converges there |
-
-The spectrum of the THD run is plotted by `make driver` to build/thd_spectrum_tt.png. docs/thd_spectrum_tt.png
-was made by gleq/plots/spectrum.py from the tt run above:
-`python -m gleq.plots.spectrum build/signoff/gleq.sim.idle+thd+settle+pm+reach --out docs/thd_spectrum_tt.png`.
-
-![THD spectrum at tt](docs/thd_spectrum_tt.png)
+@BUDGET_TABLE@
 
 ## Known problems
 
-- Co-simulated runs stop now and then with "timestep too small" at a digital event (a detector output edge or
-  a comparator edge at the bridges). A run that stops does so again at the same time, and a change anywhere
-  in the deck moves or removes its stop. The runs that stop give no figure; their rows stand in
-  signoff/pending, and docs/failures.md lists what was tried.
-- The open-loop Iq (the preset) spreads from 0.1 uA to 3 mA over mismatch; the loop brings every sample that
-  ran to 188 to 221 uA, but at about 1.5 uA the main loop rings, and at Iq/10 its phase margin is 21 deg without
-  the load (review R12, row pm_range, open; docs/failures.md has the cause and the proposed mend).
+- One co-simulated run in the whole set, mismatch sample 30 at tt, stops with "timestep too small" on a
+  detector output event, so iq_mc and offset_mc lack that sample's figure (signoff/pending). The benches' clock,
+  the detector's output delay and its output edges make such stops rare, not impossible: at reltol 1e-5 the thd
+  run at tt stops too. doc/failures.md has the runs and the attempts.
+- The main loop's phase margin falls under 55 deg where the error amplifiers' minimum-current clamps carry the
+  output stage: 54.07 deg at ss_hot without the load at HOLD 0.3 V below its preset (pm_range, listed), and
+  45.18 to 65.75 deg where the clamps take over (loop bench, listed as pm_clamp_edge); the gain margin is
+  16.96 dB or more everywhere.
+- At ss_cold the AC benches' operating points come from ngspice's transient fallback (signoff notes it).
+- settle_late at ff_cold, a crossing outside CI, stops during the VDD ramp.
 
 ## Set-up and use
 

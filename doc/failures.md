@@ -48,7 +48,8 @@ Each entry is a failure met while designing GLEQ: what was seen, why, and what w
 ## Comparator edge stopped the simulator
 - Symptom: "timestep too small" at VAG on an output edge of cmp_p.
 - Cause: the switched hysteresis current dumped about 5 fC into the comparing node on a sub-ns edge.
-- Fix: the hysteresis current is steered between that node and a supply instead of switched.
+- Fix: the hysteresis current is steered between that node and a supply instead of switched. Its steering edges still
+  stopped runs, and the hysteresis was later taken out ("Runs stopped with 'timestep too small' in co-simulation").
 
 ## Comparator leak at ff_cold
 - Symptom: cmp_n drew 2.2 uA more with its output high.
