@@ -73,7 +73,7 @@ crossings: cosim $(foreach name,$(CROSSINGS),build/crossings/$(name)/run.log)
 
 build/crossings/%/run.log: benches/idle.sp benches/driver.inc $(wildcard cells/*.spice) build/cosim/gleq_pd_pair.so
 	@set -e; dir=$(@D); mkdir -p $$dir; set -- $(subst _, ,$*); \
-	printf '%s\n' 'set num_threads=1' 'set ng_nomodcheck' 'set xtrtol=3' \
+	printf '%s\n' 'set num_threads=1' 'set ng_nomodcheck' 'set xtrtol=7' \
 	  $(foreach model,mosvar psp103 psp103_nqs r3_cmc,'osdi $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/osdi/$(model).osdi') \
 	  > $$dir/.spiceinit; \
 	{ echo "* idle at mos $$1, res and cap $$2, $$3 C, vdd $$4 V, vddd $$5 V"; \

@@ -6,12 +6,10 @@ first landing was reviewed by reading and rerunning it (D1 to D5), and the plan 
 model and the logic by reading (P1 to P5). Each row gives the failing case, its severity, the fix (or the reason
 for none), the test or run that covers it, and its status with the figures that run gave.
 
-Unless a row names another command, figures come from one run of every bench of signoff/gleq.toml at its rows'
-corners and samples, with the extracted gleq_core in both halves and every other block from its schematic:
-``signoff sim signoff/gleq.toml idle thd settle reach settle_late -j 7`` (the co-simulated benches, called
-"the co-simulated run" below) and ``signoff sim signoff/gleq.toml pm pm_range loop buf peak`` (the AC and block
-benches, "the AC run"), both on the tree of this milestone; signoff/gleq_core.toml's figures come from
-``signoff run signoff/gleq_core.toml``. CI repeats both configurations whole (``signoff run``), with the faults.
+Unless a row names another command, figures come from one whole run of ``signoff run signoff/gleq.toml`` as
+.ci/run calls it on a clean clone of this milestone's tree (every bench at its rows' corners and samples, with
+the extracted gleq_core in both halves and every other block from its schematic, and the faults check), and from
+``signoff run signoff/gleq_core.toml`` for the core.
 
 First review
 ------------
@@ -31,23 +29,24 @@ First review
      - fatal
      - VCORR on ea_n's (+), VAG on ea_p's (+).
      - Idle row iq; planted fault 1 (UP and DN swapped) fails it.
-     - Closed. iq at tt 199.94, ss_hot 202.47, ss_cold 202.75, ff_cold 200.36 uA. Fault 1
+     - Closed. iq at tt 199.93, ss_hot 202.49, ss_cold 202.77, ff_cold 200.39 uA. Fault 1
        (tests/faults/swap_up_dn.patch) is aimed at row iq_tt (idle at tt alone); in CI's faults check it turns
-       that row from met to missed.
+       that row from met to missed: idle at tt under the fault ends at 7,744 uA.
    * - R2
      - An NMOS follower put HOLD at VAG + Vgs with body effect, above the pump's compliance at ss_cold.
      - fatal
      - PMOS follower with its n-well at its source and a matched replica for the preset, so HOLD = VAG - abs(Vgs).
      - hold_v in idle; runs started at each end of HOLD's range.
      - Closed. hold_v 0.897, 0.854, 0.700 and 0.970 V (tt, ss_hot, ss_cold, ff_cold). Reach from HOLD 0.3 V above and below its preset:
-       @REACH@.
+       at tt 132.18 us, final Iq 199.36 and 202.22 uA; at ss_hot the run
+       stops at 93.35 us (D1, listed).
    * - R3
      - Two d_cosim instances of one library share the shim's output table, so half B lost its pulses.
      - fatal
      - One instance, gleq_pd_pair, serves both halves.
      - Idle run with the halves' offsets forced apart.
      - Closed. The reach bench starts the halves at opposite ends of HOLD's range in the one instance, then the
-       other way round; each converges on its own (@REACH_IQ@ uA final). Every mismatch sample's halves settle
+       other way round; each converges on its own (199.36 and 202.22 uA final at tt). Every mismatch sample's halves settle
        apart from each other (iq_mc below).
    * - R4
      - .op left the hold capacitor floating, so the pm bench measured at the wrong Iq.
@@ -56,20 +55,20 @@ First review
      - iq_op_ua within 5% of idle's iq_ua.
      - Closed. The pm bench is now an AC run of one half with the detector's outputs held, HOLD set by a secant
        search for 200 uA (doc/failures.md, "Phase margin in the time domain cost 18 minutes a run"): iq_op_ua
-       199.99 to 202.63 uA over the four corners, against idle's 199.94 to 202.75 uA.
+       199.76 to 200.00 uA over the four corners, against idle's 199.93 to 202.77 uA.
    * - R5
      - The offset-driven load current makes a dead band of +/-6% in which a mixed decision holds.
      - major
      - Stage1 offset halved (pair >= 200 um2); iq_ua is the mean of the PMOS and NMOS currents.
      - iq_mc and offset_mc rows.
-     - Closed on transistors: iq_mc 186.03 to 212.50 (29 samples; sample 30 stops, listed) uA, offset_mc -3.22 to 5.69 mV over the 30 samples at tt. The model's
+     - Closed on transistors: iq_mc 186.01 to 212.51 uA (28 samples; samples 12 and 13 stop, listed), offset_mc -3.22 to 5.69 mV over the 28 samples at tt that ran. The model's
        budget waits for the model (model_thd, pending).
    * - R6
      - No working range for both phase margin and loop gain.
      - major
      - Unity-gain 1.2 to 1.5 MHz, V1 pole >= 10x, gm_o/C_L >= 5x, loop gain >= 42 dB at 10 kHz.
      - pm row with both loads; ugf_mhz.
-     - Closed. pm 63.03 (tt), 59.33 (ss_hot), 75.63 (ss_cold) and 64.56 deg (250 ohm, the differential-mode share of the load) and 75.87, 73.32, 83.54 and 75.81 deg (no load, the
+     - Closed. pm 63.03 (tt), 59.33 (ss_hot), 75.63 (ss_cold) and 64.56 deg (ff_cold) (250 ohm, the differential-mode share of the load) and 75.87, 73.32, 88.50 and 75.81 deg (no load, the
        common mode); worst 59.33 deg at ss_hot with the load. ugf_mhz 0.61 to 1.75 MHz. Gain margin 16.96 dB or more everywhere (row
        gain_margin, bench loop).
    * - R7
@@ -85,7 +84,7 @@ First review
      - major
      - Fine step 0.5 mV, decisions >= 1.5 us after a pulse, steps that halve at reversals, EA gain 40 to 46 dB.
      - settle row and iq_ripple_pct.
-     - Closed on transistors: settle 17.19, 18.60, 26.29 and 16.68 us (tt, ss_hot, ss_cold, ff_cold), ripple 0.00% at every corner. The
+     - Closed on transistors: settle 17.19, 18.61, 26.29 and 16.68 us (tt, ss_hot, ss_cold, ff_cold), ripple 0.00% at every corner. The
        detector's 100 ns output delay in the benches shortens the time from a pulse's end to the next decision
        by 100 ns. The model's 1,000 power-ups wait for the model.
    * - R9
@@ -93,7 +92,7 @@ First review
      - major
      - PMOS pair >= 200 um2 a device, NMOS load >= 200 um2 at gm/ID <= 8.
      - offset_mc row.
-     - Closed: offset_mc -3.22 to 5.69 mV.
+     - Closed: offset_mc -3.22 to 5.69 mV (28 samples).
    * - R10
      - Output devices sized at ss_cold flat-top near 1.1 V at ss_hot.
      - major
@@ -106,7 +105,8 @@ First review
      - The shifters give PRESET = 1 and UP = DN = FAST = 0 while VDDD is absent.
      - Rows settle_late, settle_late_hold and settle_late_iq (VDDD 20 us late, ss_cold, VDD 3.465 V, VDDD 1.08 V);
        the idle crossing run at that point.
-     - Closed. settle_late @SLATE@. Idle at ss_cold with VDD 3.465 V (crossings below): met: iq 201.65 uA.
+     - Closed. settle_late 8.11 us, HOLD within 0.011 mV of its preset until reset ends, final Iq
+       201.40 uA. Idle at ss_cold with VDD 3.465 V (crossings below): met, iq 201.61 uA.
    * - R12
      - During acquisition Iq passes from Iq/10 to 10 Iq, where the main loop's output pole moves tenfold.
      - major
@@ -141,7 +141,8 @@ Second review
      - A lead zero in the attenuator (a capacitor across its upper resistor) placed near that pole, and a low-gain
        stage B, which shortens the pole itself.
      - Reach rows; settle row.
-     - Closed: reach @REACH@. The attenuator is now rppd (D2) with a 2.83 pF lead capacitor (1.8 us).
+     - Closed: reach at tt 132.18 us, final Iq 199.36 and 202.22 uA; at ss_hot the run
+       stops at 93.35 us (D1, listed). The attenuator is now rppd (D2) with a 2.83 pF lead capacitor (1.8 us).
    * - S2
      - Acquisition can land in the mixed band with the fast step still armed; a later droop then fires an 8 mV
        step and Iq jumps to about 275 uA.
@@ -178,10 +179,12 @@ Review of the first landing
      - fatal
      - Find the cause and mend it there; judge by the count of stops over all corners and samples.
      - The whole run with zero stops.
-     - Closed by count: @STOPS@. Causes and runs in doc/failures.md ("Runs stopped with 'timestep too small' in
+     - Open, listed. The whole run's count: 3 of 45 co-simulated runs stop (mismatch samples 12 and 13,
+       reach at ss_hot), against 11 of about 50 before. Causes and runs in doc/failures.md ("Runs stopped with 'timestep too small' in
        co-simulation"): the comparators' switched hysteresis (taken out of gleq_core) and the co-simulated
        detector's output handling (a digital clock, the detector's output delay above the largest step, output
-       edges of 5 ns). The last part is a bench setting, not a proof: at reltol 1e-5 the thd run at tt stops at 11.35 us on a detector output event (preset_a) and gives no figure; listed as reltol_1e-5.
+       edges of 5 ns). The last part is a bench setting, not a proof: any change moves the stops (with xtrtol 3 it was
+       sample 30 alone).
    * - D2
      - The attenuator of gleq_buf was rhigh; the specification names rppd.
      - major
@@ -208,7 +211,7 @@ Review of the first landing
      - R12's runs as project rows, every sample converging from its own preset.
      - pm_range at tt and ss_hot; iq_mc on all 30 samples.
      - Closed for the samples: with the minimum-current clamps the open-loop Iq spans 89.91 to 5,937.5 uA (taken at 8 to
-       10 us, before the start-up has settled), and every sample converges (iq_mc 186.03 to 212.50 (29 samples; sample 30 stops, listed) uA). pm_range: see R12.
+       10 us, before the start-up has settled), and every sample converges (iq_mc 186.01 to 212.51 uA (28 samples; samples 12 and 13 stop, listed)). pm_range: see R12.
 
 Review of the plan for the corners, the core, the model and the logic
 ---------------------------------------------------------------------
@@ -237,13 +240,19 @@ Review of the plan for the corners, the core, the model and the logic
      - Per-bench CPU-minutes measured and budgeted (main phase <= 160 CPU-minutes, tail <= 5 minutes); runs cut at
        their cause; faults aimed at rows held at tt alone.
      - .ci/run's printed wall time; the README's budget table.
-     - Closed: @BUDGET@
+     - Closed. In the whole run the main phase took 154.3 CPU-minutes (22.0 minutes of wall time on 8 cores) and
+       the tail 3.9 minutes (faults 204 s, gleq_core.toml 29 s); .ci/run printed 26 min 40 s for a run that stopped
+       before gleq_core.toml. Fault 1 reruns idle at tt alone (row iq_tt), fault 3 the core's LVS. The README's
+       budget table has each bench.
    * - P3
      - The model's THD would miss the transistors by about 27 dB; the THD residue sat at reltol 1e-4.
      - major
      - The model takes the local loop's error from a block run; THD at tt rerun once at reltol 1e-5.
      - model_thd; the reltol 1e-5 run.
-     - Open: the model is not built (model_thd, pending). The reltol 1e-5 run at tt stops at 11.35 us on a detector output event (preset_a) and gives no figure; listed as reltol_1e-5.
+     - Open: the model is not built (model_thd, pending). The thd run at tt at reltol 1e-5, once (the thd bench's
+       deck from the whole run with its reltol changed, run by ngspice with xtrtol 7 outside signoff): -78.381 dBc
+       and gain 1.42123, against -78.382 dBc and 1.42123 at 1e-4, so the residue is not the simulator's
+       tolerance. With xtrtol 3 the same run stopped at 11.35 us.
    * - P4
      - Planted fault 2 as first planned turns no item.
      - major
@@ -293,7 +302,7 @@ No reviewer has read these yet; each is written up in doc/failures.md.
 Crossings
 ---------
 
-Each crossing was run once, outside CI, on the tree of this milestone. signoff's ``--at`` sets temperature and
+Each crossing was run once, outside CI, on the tree of this milestone (xtrtol 7). signoff's ``--at`` sets temperature and
 supply at a corner; the mixed process and passive corners, which the sign-off corners can't combine, run as the
 project's own deck on the kit's corner libraries (``make crossings``; schematic core, figures in
 build/crossings/).
@@ -310,13 +319,15 @@ build/crossings/).
      - met: iq 200.16 uA in both halves
    * - ss, -40 C, VDD 3.465 V, VDDD 1.08 V
      - ``signoff sim signoff/gleq.toml idle --corner ss_cold --at vdd=3.465 --samples 0``
-     - met: iq 201.65 uA
+     - met: iq 201.61 uA
    * - ss, 105 C, 3.135 V, bcs passives
      - ``make crossings`` (ss_bcs_105_3.135_1.08)
-     - met: iq 199.38 uA, hold_v 0.853 V
+     - met: iq 199.35 uA, hold_v 0.853 V
    * - ff, -40 C, 3.465 V, wcs passives
      - ``make crossings`` (ff_wcs_-40_3.465_1.32)
-     - met: iq 201.43 uA, hold_v 0.970 V
+     - the run stops at 29.36 us ("timestep too small; cause unrecorded"); listed as crossing_ff_wcs. With
+       xtrtol 3 and 1 ns detector edges it had run through (201.43 uA)
    * - settle_late at ff_cold (VDD 3.465 V, VDDD 1.32 V, 20 us late)
      - ``signoff sim signoff/gleq.toml settle_late --corner ff_cold --samples 0``
-     - the run stops at 1.91 us, during the VDD ramp with VDDD absent ("timestep too small; cause unrecorded"); listed as crossing_settle_late_ff_cold
+     - met: 36.69 us, HOLD within 0.00002 mV of its preset until reset ends, final Iq 200.36 uA. With xtrtol 3
+       instead of 7 the run stopped at 1.91 us, during the VDD ramp

@@ -48,8 +48,9 @@ Each entry is a failure met while designing GLEQ: what was seen, why, and what w
 ## Comparator edge stopped the simulator
 - Symptom: "timestep too small" at VAG on an output edge of cmp_p.
 - Cause: the switched hysteresis current dumped about 5 fC into the comparing node on a sub-ns edge.
-- Fix: the hysteresis current is steered between that node and a supply instead of switched. Its steering edges still
-  stopped runs, and the hysteresis was later taken out ("Runs stopped with 'timestep too small' in co-simulation").
+- Fix: the hysteresis current is steered between that node and a supply instead of switched. Its steering edges
+  still stopped runs, and the hysteresis was later taken out ("Runs stopped with 'timestep too small' in
+  co-simulation").
 
 ## Comparator leak at ff_cold
 - Symptom: cmp_n drew 2.2 uA more with its output high.
@@ -129,14 +130,18 @@ Each entry is a failure met while designing GLEQ: what was seen, why, and what w
   pulse's end to the next decision by 100 ns; the slower edges lengthen the shifters' overlap, the harsher case. The
   per-bench trtol of 1 in the pm deck is gone.
 - Count after the fix, and what is left: with 1 ns edges, 1 of the 34 idle runs stopped (sample 22 at 16.85 us);
-  with 5 ns, of the 34 idle, 4 thd and 4 settle runs only sample 30 stopped (16.35 us), again on a detector
-  output event (`signoff sim signoff/gleq.toml idle thd settle reach settle_late -j 7`, each time). On sample 30, trtol 1 runs through (with 65% more time points, which CI's
-  budget can't carry); trtol 2, a minimum breakpoint gap of 1e-14 or 1e-10 s (minbreak), and 5 ns edges did
-  not; d_cosim with irreversible = 0 ran through only because the logic then never runs (its code advances
-  the logic in the accepted-step call alone). At reltol 1e-5 the thd run at tt still stops, at 11.35 us on
-  preset_a's event. So the stops are made rare, not removed: the remaining cause lies in how ngspice's dac
-  bridge and d_cosim meet at an output event, which the project can't mend; sample 30 stands in
-  signoff/pending.
+  with 5 ns, of the 34 idle, 4 thd and 4 settle runs only sample 30 stopped (16.35 us), again on a detector output
+  event (`signoff sim signoff/gleq.toml idle thd settle reach settle_late -j 7`, each time). With xtrtol 7 in place
+  of 3, taken for CI's budget, the whole run of .ci/run stopped 3 of its 45 co-simulated runs: samples 12 (29.6624
+  us, at no digital event) and 13 (16.3568 us, at the end of a detector output edge) and reach at ss_hot (93.35 us,
+  on a detector output event); sample 30 ran through. On sample 30 with xtrtol 3 and 5 ns edges, trtol 1 ran
+  through (with 65% more time points, which CI's budget can't carry); trtol 2 and a minimum breakpoint gap
+  (minbreak) of 1e-14 or 1e-10 s did not. d_cosim with irreversible = 0 ran through too, but by its source (read,
+  not checked in a run) the logic then never advances, since d_cosim runs it only in the accepted-step call that an
+  irreversible instance gets. At reltol 1e-5 the thd run at tt stopped with xtrtol 3 (at 11.35 us, on preset_a's event) and ran
+  through with xtrtol 7. So the stops are made rare, not
+  removed: all but one (sample 12) sit at detector output events, and their cause inside ngspice was not found.
+  The runs that stop stand in signoff/pending.
 
 ## A half started low never converged, and the settling figure passed it
 - Symptom: in the reach bench at tt, the half started 0.3 V below its preset stayed at 0.08 uA for 250 us, yet
@@ -201,17 +206,17 @@ Each entry is a failure met while designing GLEQ: what was seen, why, and what w
 - Cause: the tones' truncation error held the steps to 3 to 5 ns inside the windows, whatever the step limit.
 - Fix: pm and pm_range measure one half's loop gain by AC (benches/half_ac.inc): the loop is broken between the
   output and its feedback resistor, the detector's outputs are held low, and HOLD is set by a secant search on
-  ln(Iq) over a few operating points (200 uA for pm, 2 mA for pm_range's high end). A DC servo on HOLD in its
-  place left Iq at 170 uA at ss_cold, where the operating point comes from ngspice's transient fallback. With the whole driver, no operating
-  point converged (the entry "Operating point of the whole driver"); one half without the co-simulated detector
-  converges. At tt without the load the two methods agree: 75.87 deg at 1.227 MHz by AC against 74.76 and 74.95
-  deg at 1.217 and 1.221 MHz in the time domain. With the load they differ as their loads do: the time-domain
-  bench put 500 ohm from one half's output to the other half's, which moved with it, where the AC bench puts the
-  differential-mode 250 ohm to the load's midpoint: 63.02 deg at 0.895 MHz against 68.91 to 69.67 deg at
-  1.01 MHz. At the low end of pm_range (HOLD 0.3 V below its preset) the AC figure without the load is lower
-  than the time-domain one: 66.36 deg at tt and 53.75 to 54.07 deg at ss_hot, against a worst of 75.88 deg (tt)
-  and 68.89 deg (ss_hot) over the time-domain bench's four figures.
-  gleq/measure/pm.py and its tests went with the time-domain benches.
+  ln(Iq) over a few operating points (200 uA for pm, 2 mA for pm_range's high end). A DC servo on HOLD in its place
+  left Iq at 170 uA at ss_cold, where the operating point comes from ngspice's transient fallback. With the whole
+  driver, no operating point converged (the entry "Operating point of the whole driver"); one half without the
+  co-simulated detector converges. At tt without the load the two methods agree: 75.87 deg at 1.227 MHz by AC
+  against 74.76 and 74.95 deg at 1.217 and 1.221 MHz in the time domain. With the load they differ as their loads
+  do: the time-domain bench put 500 ohm from one half's output to the other half's, which moved with it, where the
+  AC bench puts the differential-mode 250 ohm to the load's midpoint: 63.02 deg at 0.895 MHz against 68.91 to 69.67
+  deg at 1.01 MHz. At the low end of pm_range (HOLD 0.3 V below its preset) the AC figure without the load is lower
+  than the time-domain one: 66.36 deg at tt and 53.75 to 54.07 deg at ss_hot, against a worst of 75.88 deg (tt) and
+  68.89 deg (ss_hot) over the time-domain bench's four figures. gleq/measure/pm.py and its tests went with the
+  time-domain benches.
 
 ## Operating points of one half failed at ss_cold
 - Symptom: the loop bench's operating point failed at ss_cold and ff_cold for some HOLD offsets: gmin stepping,
