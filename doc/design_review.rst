@@ -240,10 +240,10 @@ Review of the plan for the corners, the core, the model and the logic
      - Per-bench CPU-minutes measured and budgeted (main phase <= 160 CPU-minutes, tail <= 5 minutes); runs cut at
        their cause; faults aimed at rows held at tt alone.
      - .ci/run's printed wall time; the README's budget table.
-     - Closed. In the whole run the main phase took 154.3 CPU-minutes (22.0 minutes of wall time on 8 cores) and
-       the tail 3.9 minutes (faults 204 s, gleq_core.toml 29 s); .ci/run printed 26 min 40 s for a run that stopped
-       before gleq_core.toml. Fault 1 reruns idle at tt alone (row iq_tt), fault 3 the core's LVS. The README's
-       budget table has each bench.
+     - Closed. In the whole run the main phase took 149.3 CPU-minutes (21.5 minutes of wall time on 8 cores) and
+       the tail 4.4 minutes (faults 227 s, gleq_core.toml 39 s of checks); .ci/run printed 27 min 4 s on a clean
+       clone, gleq.toml SIGNOFF OPEN and gleq_core.toml SIGNOFF PASS. Fault 1 reruns idle at tt alone (row iq_tt),
+       fault 3 the core's LVS. The README's budget table has each bench.
    * - P3
      - The model's THD would miss the transistors by about 27 dB; the THD residue sat at reltol 1e-4.
      - major

@@ -86,23 +86,22 @@ time for the tail after it:
 
 | bench | runs | CPU-minutes | longest run (min) |
 |---|---|---|---|
-| idle (4 corners and 30 samples) | 34 | 102.0 | 7.5 |
-| thd | 4 | 15.0 | 4.2 |
-| reach (the ss_hot run stops at 93 us) | 2 | 9.9 | 6.5 |
-| loop | 4 | 8.2 | 3.3 |
-| settle | 4 | 8.2 | 2.4 |
-| pm | 4 | 6.3 | 2.4 |
-| pm_range | 2 | 3.1 | 1.6 |
-| settle_late | 1 | 1.4 | 1.4 |
+| idle (4 corners and 30 samples) | 34 | 99.6 | 7.1 |
+| thd | 4 | 15.0 | 4.1 |
+| reach (the ss_hot run stops at 93 us) | 2 | 9.8 | 6.4 |
+| loop | 4 | 7.8 | 3.2 |
+| settle | 4 | 7.1 | 2.2 |
+| pm | 4 | 5.8 | 2.1 |
+| pm_range | 2 | 2.7 | 1.4 |
+| settle_late | 1 | 1.3 | 1.3 |
 | peak, buf | 6 | 0.2 | 0.1 |
-| main phase | 61 | 154.3 | 22.0 minutes of wall time |
-| tail: the faults check (idle at tt under fault 1, 204 s) and signoff/gleq_core.toml (29 s) | | | 3.9 minutes of wall time |
+| main phase | 61 | 149.3 | 21.5 minutes of wall time |
+| tail: the faults check (idle at tt under fault 1, 227 s) and signoff/gleq_core.toml (39 s of checks) | | | 4.4 minutes of wall time |
 
-.ci/run printed its wall time: 26 min 40 s for a run in which gleq.toml's verdict failed on rows that
-signoff/pending did not yet list, so that make stopped before signoff/gleq_core.toml; that configuration took 29 s
-more on its own. The cuts behind it (doc/failures.md): a digital clock in place of a sine on an analog node (steps
-of 50 ns instead of 35 ns), phase margins by AC instead of 18 minutes of tones a run, 120 us idle runs, a 60 us
-idle part in thd, one reach run at each corner, xtrtol 7, and each fault aimed at a row held at tt alone.
+.ci/run printed its wall time: 27 min 4 s on a clean clone, with gleq.toml SIGNOFF OPEN and gleq_core.toml SIGNOFF
+PASS. The cuts behind it (doc/failures.md): a digital clock in place of a sine on an analog node (steps of 50 ns
+instead of 35 ns), phase margins by AC instead of 18 minutes of tones a run, 120 us idle runs, a 60 us idle part
+in thd, one reach run at each corner, xtrtol 7, and each fault aimed at a row held at tt alone.
 
 ## Known problems
 
