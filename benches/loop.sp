@@ -3,8 +3,8 @@
 
 .include half_ac.inc
 
-* HOLD at the replica's preset level moved by offset, no servo
-.param vdd=3.3 vddd=1.2 offset=0 rl=1e9 gain=0 iq_target=200u
+* HOLD at the replica's preset level moved by offset
+.param vdd=3.3 vddd=1.2 offset=0 rl=1e9
 
 .control
 foreach load 1e9 250

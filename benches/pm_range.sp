@@ -18,35 +18,35 @@ foreach load 250 1e9
     op
   else
     set iq_target = 2e-3
-  * HOLD's offset for the target Iq, by the secant method on ln(Iq) from the preset (about 13 per volt); each op
-  * makes a plot of its own, so the search keeps its numbers in variables
-  alterparam offset = 0
-  reset
-  op
-  let y = ln((i(vdo) + i(vso)) * 10 / 21 / $iq_target)
-  set x0 = 0
-  set y0 = "$&y"
-  let x = -y / 13
-  set x1 = "$&x"
-  repeat 4
-    alterparam offset = $x1
+    * HOLD's offset for the target Iq, by the secant method on ln(Iq) from the preset (about 13 per volt); each op
+    * makes a plot of its own, so the search keeps its numbers in variables
+    alterparam offset = 0
     reset
     op
     let y = ln((i(vdo) + i(vso)) * 10 / 21 / $iq_target)
-    set y1 = "$&y"
-    let slope = 13
-    if abs($x1 - $x0) gt 1e-9
-      let slope = ($y1 - $y0) / ($x1 - $x0)
-    end
-    if slope lt 3
-      let slope = 3
-    end
-    let x = $x1 - $y1 / slope
-    set x0 = $x1
-    set y0 = $y1
+    set x0 = 0
+    set y0 = "$&y"
+    let x = -y / 13
     set x1 = "$&x"
-  end
-  * the run at the last offset tried (x0), which the AC analysis repeats as its operating point
+    repeat 4
+      alterparam offset = $x1
+      reset
+      op
+      let y = ln((i(vdo) + i(vso)) * 10 / 21 / $iq_target)
+      set y1 = "$&y"
+      let slope = 13
+      if abs($x1 - $x0) gt 1e-9
+        let slope = ($y1 - $y0) / ($x1 - $x0)
+      end
+      if slope lt 3
+        let slope = 3
+      end
+      let x = $x1 - $y1 / slope
+      set x0 = $x1
+      set y0 = $y1
+      set x1 = "$&x"
+    end
+    * the run at the last offset tried (x0), which the AC analysis repeats as its operating point
   end
   let iq = (i(vdo) + i(vso)) * 10 / 21 * 1e6
   if $at = 1
