@@ -229,3 +229,25 @@ Each entry is a failure met while designing GLEQ: what was seen, why, and what w
   operating point, which signoff notes. A nodeset on the shifters' latches let the first operating point
   converge directly, but not the one that the AC analysis makes for itself.
 
+
+## The peak bench gave no figure
+- Symptom: `signoff sim signoff/gleq.toml peak` ended with "Too few parameters for subcircuit type gleq_ea_p"
+  and printed nothing, so the row peak had no figure in the whole run.
+- Cause: the minimum-current clamps gave gleq_ea_p and gleq_ea_n both nb and pb as ports; benches/peak.sp still
+  wired the old port lists.
+- Fix: peak.sp wires both bias rails into each amplifier; at ss_hot and ss_cold it gives 17.76 to 58.59 mA
+  against 3.3 mA.
+
+## A servo on HOLD found an operating point 486 V below ground
+- Symptom: the AC pm bench with a DC servo on HOLD (gain 1e5 V per A of Iq's error) printed iq_op_ua 4,623 uA at tt
+  and no unity-gain crossing; HOLD sat at -486 V.
+- Cause: the unbounded, high-gain behavioural source let the operating point converge on a solution far outside the
+  supplies; at gain 1e4 it converged at tt, but at ss_cold, through ngspice's transient fallback, Iq stayed at 170 uA.
+- Fix: no servo; a secant search on ln(Iq) over a few operating points sets HOLD (benches/pm.sp, pm_range.sp):
+  200.0 uA at every corner but ss_cold (199.8 uA).
+
+## Planted fault 1 did not turn its row
+- Symptom: in the faults check with xtrtol 3, idle at tt with UP and DN swapped stopped at 0.438 us ("timestep too
+  small; cause unrecorded"), so iq_tt gave no figure and signoff counted the fault as not caught.
+- Cause: the same co-simulation stops as above, here during the supply ramp; the patched netlist moved them.
+- Fix: none to the fault; with xtrtol 7 the patched run completes at 7,744 uA and the faults check catches it.
