@@ -249,5 +249,6 @@ Each entry is a failure met while designing GLEQ: what was seen, why, and what w
 ## Planted fault 1 did not turn its row
 - Symptom: in the faults check with xtrtol 3, idle at tt with UP and DN swapped stopped at 0.438 us ("timestep too
   small; cause unrecorded"), so iq_tt gave no figure and signoff counted the fault as not caught.
-- Cause: the same co-simulation stops as above, here during the supply ramp; the patched netlist moved them.
+- Cause: not found; a stop during the supply ramp, at no detector event. Any change to a netlist moves the stops
+  (the entry on them above).
 - Fix: none to the fault; with xtrtol 7 the patched run completes at 7,744 uA and the faults check catches it.
