@@ -9,7 +9,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export PDK_ROOT ?= /opt/pdk
 export MPLBACKEND := Agg
 
-.PHONY: all driver test pytest signoff tables cosim venv layout clean crossings
+.PHONY: all driver test pytest signoff tables cosim venv layout clean crossings logic plots flow
 
 all: cosim tables
 
@@ -43,12 +43,29 @@ build/cosim/gleq_pd_pair.so: $(RTL)
 	cd build/cosim && ngspice -- vlnggen --top-module gleq_pd_pair -Wall $(addprefix ../../,$(RTL))
 	mv build/cosim/.so $@
 
+# the phase detector's own benches: Verilator against its reference model, and the Icarus reset test
+logic:
+	sh benches/logic/run.sh
+
+# the datasheet's transistor curves, from the folders of the last whole run (make signoff)
+plots: venv
+	$(PYTHON) -m gleq.plots.datasheet build/signoff/gleq --out doc
+	$(PYTHON) -m gleq.plots.spectrum build/signoff/gleq --out doc/thd_spectrum_tt.png
+
 # the drawn core, from the kit's PCells; always redrawn, since a planted fault patches the script
 layout: venv
 	$(PYTHON) layout/gleq_core.py --out build/gds/gleq_core.gds
 
 doc/gleq_core_layout.png: layout layout/plot.py
 	$(PYTHON) layout/plot.py build/gds/gleq_core.gds --out $@ --width 440 --height 1300
+
+# the phase detectors through the stock OpenROAD flow and the kit's DRC, into build/flow/
+flow:
+	sh flow/run.sh
+
+doc/gleq_pd_pair_routed.png: flow layout/plot.py | venv
+	$(PYTHON) layout/plot.py build/flow/results/ihp-sg13g2/gleq_pd_pair/base/6_final.gds --out $@ \
+	  --width 640 --height 640
 
 # sizing tables
 TABLES := build/tables/mos_tt_27C.npz build/tables/mos_ss_105C.npz build/tables/mos_ss_-40C.npz \

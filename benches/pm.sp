@@ -55,6 +55,10 @@ foreach load 250 1e9
   let ugf_mhz = ugf / 1e6
   echo "half-load $load ohm"
   print pm_deg ugf_mhz
+  * for the datasheet's loop-gain curve
+  set wr_vecnames
+  set wr_singlescale
+  wrdata loop_{$load}.txt loop_db loop_deg
 end
 .endc
 .end

@@ -150,7 +150,9 @@ Second review
      - The step falls to fine 130 us after reset, whether or not a reversal has occurred; a mixed decision gives
        no pulse.
      - Logic bench: a landing in the mixed band followed by droop.
-     - Open, listed as logic_mixed_landing: the logic bench is not built yet.
+     - Closed: the logic bench's mixed_landing case moves the clock on which HOLD's droop leaves the band over
+       120 to 141.5 us after PRESET ends, one clock at a time, in both halves; no coarse step after 130 us, 0
+       failed checks. It found a coarse step 130.5 us after reset, mended in gleq_pd (doc/failures.md).
    * - S3
      - The extracted core never returns to the driver's benches, so a layout that lowers the output pole or shifts
        Iq ships unseen.

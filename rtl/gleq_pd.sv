@@ -57,7 +57,7 @@ module gleq_pd #(
   // later, plus one clock for the second stage.
   localparam int WaitLoad = WaitClocks + 1;
 
-  gear_t      gear;
+  gear_t      gear, step_gear;
   logic       pulsing;
   logic [3:0] count;
   logic       last_up, have_last;
@@ -67,12 +67,17 @@ module gleq_pd #(
   logic [3:0] pulse_clocks;
 
   assign acq_over  = (acq_timer == 9'(AcqClocks));
+
+  // The gear register takes the fine step one clock after the timer runs out, so a decision on that clock
+  // reads the fine gear here instead.
+  assign step_gear = gear_t'(acq_over ? GearFine : gear);
+
   assign decide_up = en && !pulsing && count == 0 && gap;
   assign decide_dn = en && !pulsing && count == 0 && overlap;
   assign reversal  = have_last && ((decide_up && !last_up) || (decide_dn && last_up));
 
   always_comb begin
-    case (gear)
+    case (step_gear)
       Gear8:   pulse_clocks = 4'd8;
       Gear4:   pulse_clocks = 4'd4;
       Gear2:   pulse_clocks = 4'd2;
@@ -114,12 +119,12 @@ module gleq_pd #(
         if (en) count <= count - 4'd1;
       end else if (decide_up || decide_dn) begin
         // a reversal halves the step
-        if (reversal && gear != GearFine && !preset) gear <= gear_t'(gear + 3'd1);
+        if (reversal && step_gear != GearFine && !preset) gear <= gear_t'(step_gear + 3'd1);
         up        <= decide_up;
         dn        <= decide_dn;
-        fast      <= (gear == GearFast) && !reversal;
+        fast      <= (step_gear == GearFast) && !reversal;
         pulsing   <= 1'b1;
-        count     <= reversal && gear != GearFine ? next_clocks(gear) : pulse_clocks;
+        count     <= reversal && step_gear != GearFine ? next_clocks(step_gear) : pulse_clocks;
         last_up   <= decide_up;
         have_last <= 1'b1;
       end

@@ -139,9 +139,29 @@ Each entry is a failure met while designing GLEQ: what was seen, why, and what w
   (minbreak) of 1e-14 or 1e-10 s did not. d_cosim with irreversible = 0 ran through too, but by its source (read,
   not checked in a run) the logic then never advances, since d_cosim runs it only in the accepted-step call that an
   irreversible instance gets. At reltol 1e-5 the thd run at tt stopped with xtrtol 3 (at 11.35 us, on preset_a's event) and ran
-  through with xtrtol 7. So the stops are made rare, not
-  removed: all but one (sample 12) sit at detector output events, and their cause inside ngspice was not found.
-  The runs that stop stand in signoff/pending.
+  through with xtrtol 7. So the stops are made rare, not removed.
+- What the stops are, from the decks of samples 12 and 13 of that run rerun alone with every node saved (each
+  stops again at the same time): Newton's iteration fails at a step of normal size and then at every smaller step,
+  down to ngspice's minimum of 5e-19 s. Sample 13 stops 0.8 ns after the end of a 5 ns detector edge, while four
+  level shifters switch at once (up and fast of one half, dn and fast of the other): their complement outputs fall
+  at about 4 V/ns with steps of 70 to 90 ps, and the charge pump's current-source nodes, which float for the
+  break-before-make gap, are kicked 0.1 V by the switches' overlap charge. Sample 12 stops with steps of 24 to 45
+  ns while half A's P comparator turns over slowly, with no digital event near. The report "cause unrecorded" is
+  XSPICE's input limiting of a code model, which counts a non-convergence without naming a node; with that
+  limiting opened (options convstep and convabsstep of 100) sample 13 stops at the same time naming
+  xdut.xa.xcp.pbc, with KLU in place of SPARSE naming vdd, and with itl4 at 40 or 100 it stops at the same time.
+  A failure at every step length, even where every node with capacitance is pinned, is not the circuit's
+  equations; by ngspice's source (dctran.c, niiter.c and osdiload.c, read, not checked in a run), a step that
+  fails is retried from the last iterate of the failed attempt, which the kit's OSDI devices read as their
+  terminal voltages, where ngspice's own device models restart from their saved states.
+- Two more attempts, each judged by a count of stops: a 1e-12 S shunt from every node (.options rshunt=1e12)
+  passed samples 12 and 13, but 2 of the first 17 idle runs at tt then stopped (samples 9 and 10, at 16.3568 and
+  19.3567 us, again 0.8 ns after a detector edge); a shunt of 1e-15 S also passed sample 13, and it already
+  moves the time points from 0.44 us on, so any such change reshuffles the runs rather than removing a cause.
+  50 fF (cap_cmim) on each level shifter's outputs, edges of about 1 ns in place of 0.3 ns, passed samples 13
+  and 9 of the shunt run, but 3 of 32 idle runs stopped (samples 20, 26 and 30 at 67.21, 29.31 and 39.35 us);
+  the circuit was left as it was. Over every variant the rate stays at 6 to 9% of the idle runs. The runs that
+  stop stand in signoff/pending.
 
 ## A half started low never converged, and the settling figure passed it
 - Symptom: in the reach bench at tt, the half started 0.3 V below its preset stayed at 0.08 uA for 250 us, yet
@@ -252,3 +272,24 @@ Each entry is a failure met while designing GLEQ: what was seen, why, and what w
 - Cause: not found; a stop during the supply ramp, at no detector event. Any change to a netlist moves the stops
   (the entry on them above).
 - Fix: none to the fault; with xtrtol 7 the patched run completes at 7,744 uA and the faults check catches it.
+
+## A coarse step 130.5 us after reset
+- Symptom: the logic bench (benches/logic/run.sh) counted 111 failed checks, in its mixed_landing and random
+  cases. With PRESET falling on edge 5, acquisition landed in the mixed band with the fast step, HOLD drooped to
+  a gap, and the decision on edge 266 (130.5 us after PRESET fell) gave a FAST pulse; where the droop made an
+  overlap, the reversal on that edge gave a pulse of 8 clocks, and one of 4 clocks from the gear of 8.
+- Cause: gleq_pd's gear register takes the fine step on the clock after the acquisition timer runs out, and the
+  decision on that clock still read the old gear.
+- Fix: the decision reads the gear through the timer (step_gear in rtl/gleq_pd.sv). The bench then counts 0, and
+  the Icarus reset test 0. The co-simulated driver benches were not rerun after the change: their runs differ only
+  where a half is still acquiring 130 us after reset.
+
+## Clock tree without parasitics in the flow's final timing
+- Symptom: the final report of the OpenROAD flow warned that 76 SPEF entries named instances and nets that
+  it could not find, all of them clock buffers.
+- Cause: the tree builder names its buffers after the clock's net, in[4], and the SPEF writer escapes the
+  brackets in instance names (clkbuf_3_2__f_in\[4\]), which its reader then does not match. The clock tree's
+  nets were timed without their extracted parasitics.
+- Fix: flow/post_cts.tcl renames those buffers without brackets once the tree is built. Renaming every
+  instance with brackets was tried first: the SPEF writer then wrote the registers' new names in a form that
+  its reader refused as a syntax error, and the flow stopped.
