@@ -9,7 +9,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export PDK_ROOT ?= /opt/pdk
 export MPLBACKEND := Agg
 
-.PHONY: all driver test pytest signoff tables cosim venv layout clean crossings logic plots flow
+.PHONY: all driver test pytest signoff tables cosim venv layout clean crossings logic plots flow model-records
 
 all: cosim tables
 
@@ -66,6 +66,27 @@ flow:
 doc/gleq_pd_pair_routed.png: flow layout/plot.py | venv
 	$(PYTHON) layout/plot.py build/flow/results/ihp-sg13g2/gleq_pd_pair/base/6_final.gds --out $@ \
 	  --width 640 --height 640
+
+# Model records outside CI, committed in doc/ with their CSV: THD over frequency and amplitude at each corner
+# from that corner's block runs, and 1,000 power-ups of the Iq loop with the tt parameters. Each corner's
+# model run also gives its transistor THD beside the model's. Run `make layout` first.
+MODEL_CORNERS := tt ss_hot ss_cold ff_cold
+
+model-records: $(foreach corner,$(MODEL_CORNERS),doc/model_thd_$(corner).csv) doc/model_powerup.csv
+
+# the model runs are kept: each takes minutes
+.PRECIOUS: build/model/%.json
+
+build/model/%.json: | venv cosim
+	$(SIGNOFF) sim signoff/gleq.toml model --corner $* --out build/model/$*
+	cp build/model/$*/spec/model/$*/model.json $@
+
+doc/model_thd_%.csv: build/model/%.json gleq/model/sweep.py
+	$(PYTHON) -m gleq.model.sweep build/model/$*/spec/model/$* --work build/model/$*/sweep --out $@ \
+	  --plot doc/model_thd_$*.png
+
+doc/model_powerup.csv: build/model/tt.json gleq/model/powerup.py gleq/model/quiescent_loop.py
+	$(PYTHON) -m gleq.model.powerup $< --runs 1000 --seed 1 --out $@ --plot doc/model_powerup.png
 
 # sizing tables
 TABLES := build/tables/mos_tt_27C.npz build/tables/mos_ss_105C.npz build/tables/mos_ss_-40C.npz \

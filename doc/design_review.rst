@@ -61,8 +61,8 @@ First review
      - major
      - Stage1 offset halved (pair >= 200 um2); iq_ua is the mean of the PMOS and NMOS currents.
      - iq_mc and offset_mc rows.
-     - Closed on transistors: iq_mc 186.01 to 212.51 uA (28 samples; samples 12 and 13 stop, listed), offset_mc -3.22 to 5.69 mV over the 28 samples at tt that ran. The model's
-       budget waits for the model (model_thd, pending).
+     - Closed on transistors: iq_mc 186.01 to 212.51 uA (28 samples; samples 12 and 13 stop, listed), offset_mc -3.22 to 5.69 mV over the 28 samples at tt that ran. The model
+       gives a differential offset of 5.14 mV at 3 sigma at tt from the device areas (doc/model.md).
    * - R6
      - No working range for both phase margin and loop gain.
      - major
@@ -86,7 +86,7 @@ First review
      - settle row and iq_ripple_pct.
      - Closed on transistors: settle 17.19, 18.61, 26.29 and 16.68 us (tt, ss_hot, ss_cold, ff_cold), ripple 0.00% at every corner. The
        detector's 100 ns output delay in the benches shortens the time from a pulse's end to the next decision
-       by 100 ns. The model's 1,000 power-ups wait for the model.
+       by 100 ns. The model's 1,000 power-ups at tt (`make model-records`): none failed, time to within 5% after reset 26.0 us median and 98.0 us at most, final Iq 185.8 to 216.8 uA.
    * - R9
      - The stated pair area gave 15 mV of offset at 3 sigma.
      - major
@@ -186,7 +186,10 @@ Review of the first landing
        co-simulation"): the comparators' switched hysteresis (taken out of gleq_core) and the co-simulated
        detector's output handling (a digital clock, the detector's output delay above the largest step, output
        edges of 5 ns). The last part is a bench setting, not a proof: any change moves the stops (with xtrtol 3 it was
-       sample 30 alone).
+       sample 30 alone). Rerun alone with every node saved, a stopping run fails Newton's iteration at every step
+       length down to 5e-19 s, at ordinary events (four level shifters switching at once, a comparator turning
+       over slowly); a 1e-12 S shunt at every node and slower level-shifter edges each left 6 to 9% of the idle runs
+       stopping.
    * - D2
      - The attenuator of gleq_buf was rhigh; the specification names rppd.
      - major
@@ -251,7 +254,9 @@ Review of the plan for the corners, the core, the model and the logic
      - major
      - The model takes the local loop's error from a block run; THD at tt rerun once at reltol 1e-5.
      - model_thd; the reltol 1e-5 run.
-     - Open: the model is not built (model_thd, pending). The thd run at tt at reltol 1e-5, once (the thd bench's
+     - Closed at tt: thd_err_db -1.11 dB (model -79.49 dBc, transistors -78.38 dBc, bench model); the output stage's
+       own harmonics over the main loop's |1 + T| alone give -52.15 dBc, 26 dB above, as the finding said
+       (doc/model.md). The thd run at tt at reltol 1e-5, once (the thd bench's
        deck from the whole run with its reltol changed, run by ngspice with xtrtol 7 outside signoff): -78.381 dBc
        and gain 1.42123, against -78.382 dBc and 1.42123 at 1e-4, so the residue is not the simulator's
        tolerance. With xtrtol 3 the same run stopped at 11.35 us.
@@ -260,7 +265,10 @@ Review of the plan for the corners, the core, the model and the logic
      - major
      - A slip in an undrawn part seen by the model and a tt transistor row; never aimed at model_thd.
      - The faults check in CI.
-     - Open: waits for the model (fault_model, pending).
+     - Closed: the [[fault]] cc1_quarter (tests/faults/cc1_quarter.patch, Cc1 at a quarter of its area) is aimed at
+       the project row pm_tt (pm at tt alone). On a patched copy at tt the pm bench gives 29.71 deg with 250 ohm and
+       31.05 deg without, and the model's margin 29.91 deg; model_thd stays inside its window (1.44 dB)
+       (doc/model.md).
    * - P5
      - A layout fault by placement is invisible to every check.
      - major
