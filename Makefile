@@ -24,8 +24,16 @@ test: venv cosim pytest signoff
 pytest: venv
 	$(PYTHON) -m pytest -q tests
 
+# the configurations run side by side, so that the core's short checks overlap the driver's main phase; each
+# one's output is printed whole once all have ended, and any that fails fails the target
 signoff: venv cosim layout
-	@set -e; for config in $(CONFIGURATIONS); do $(SIGNOFF) run $$config; done
+	@mkdir -p build/logs; pids=""; \
+	for config in $(CONFIGURATIONS); do \
+	  $(SIGNOFF) run $$config > build/logs/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CONFIGURATIONS); do cat build/logs/$$(basename $$config .toml).log; done; \
+	exit $$status
 
 venv: $(VENV)/.installed
 

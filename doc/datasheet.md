@@ -68,25 +68,63 @@ signoff/gleq.toml` (benches named in the last column); the model's from its benc
 
 | parameter | conditions | min | typ (tt) | max | unit | level | bench |
 |---|---|---|---|---|---|---|---|
-FIGURES
+| Iq, quiescent current of each output stage | loop settled, 90 to 110 us after reset | 199.9 | 199.9 | 202.8 | uA | extracted | idle |
+| Iq over mismatch | 30 samples at tt | 186.0 | | 212.5 | uA | extracted | idle (28 samples ran) |
+| Iq, open loop at the preset | reset held, 8 to 10 us | 225.3 | 250.5 | 305.2 | uA | extracted | idle |
+| Iq, open loop over mismatch | 30 samples at tt | 89.9 | | 5,940 | uA | extracted | idle (28 samples ran) |
+| THD | 10 kHz, 3 Vpp differential | -83.1 | -78.4 | -72.8 | dBc | extracted | thd |
+| THD | 10 kHz, 3 Vpp differential | -84.1 | -79.5 | -74.2 | dBc | model | model |
+| THD | 60 kHz, 3 Vpp differential | -63.4 | -58.4 | -52.3 | dBc | model | model records |
+| Gain, OUTP - OUTN over INP - INN | 10 kHz, 3 Vpp | 1.4212 | 1.4212 | 1.4213 | V/V | extracted | thd |
+| Phase margin, each half | 250 ohm to the bridge's midpoint (differential mode) | 59.3 | 63.0 | 75.6 | deg | extracted | pm |
+| Phase margin, each half | no resistive load (common mode) | 73.3 | 75.9 | 88.5 | deg | extracted | pm |
+| Unity-gain frequency of the main loop | 250 ohm; no load | 0.61; 0.85 | 0.90; 1.23 | 1.28; 1.75 | MHz | extracted | pm |
+| Loop gain at 10 kHz | 250 ohm | 39.2 | 42.1 | 44.9 | dB | model | model |
+| Gain margin | HOLD at its preset, 0.06 V below and 0.3 V either side; both loads | 17.0 | 24.4 | | dB | extracted | loop |
+| Phase margin, Iq held low and at 10 Iq | HOLD 0.3 V below its preset (Iq 92.6 to 94.9 uA), and 2 mA; both loads; tt and ss_hot | 54.1 | 67.4 | 98.5 | deg | extracted | pm_range |
+| Settling of Iq to within 5% | after the supply ramp, reset released at 12 us | 16.7 | 17.2 | 26.3 | us | extracted | settle |
+| Settling of Iq to within 5% | HOLD started 0.3 V above or below its preset, tt | | 132.2 | | us | extracted | reach |
+| Settling of Iq to within 5% | VDDD 20 us after VDD, ss_cold, 3.465 V | | 8.1 | | us | extracted | settle_late |
+| Differential output offset | 30 samples at tt, untrimmed | -3.2 | | 5.7 | mV | extracted | idle (28 samples ran) |
+| Differential output offset, 3 sigma | from device areas | 5.0 | 5.1 | 5.2 | mV | model | model |
+| Supply power, quiescent | load current excluded, IREF included | 2.24 | 2.34 | 2.47 | mW | extracted | idle |
+| Output current | output 0.8 V from its rail, gates at the amplifiers' ends; ss_hot and ss_cold | 17.8 | | 58.6 | mA | extracted | peak |
+| Comparator trip, P and N | output-stage current at which each comparator turns over | 197.6 | | 202.6 | uA | extracted | core (gleq_core.toml) |
+| VCORR less VAG | HOLD at its preset | -0.026 | -0.013 | 0.008 | mV | schematic | buf |
+| Attenuation HOLD to VCORR, 1/k | 10 kHz | 31.06 | 31.41 | 31.47 | | schematic | buf |
+| Noise at VCORR | 10 kHz, .noise | | 18.8 | | nV/rtHz | schematic | buf |
+| Output noise, differential | 10 kHz, .noise of the signal path and buffer (estimate) | 59.8 | 76.3 | 96.2 | nV/rtHz | model | model |
+| Output noise, differential | 100 Hz to 100 kHz (estimate) | 18.2 | 23.4 | 29.9 | uV rms | model | model |
+| Phase detector setup slack | slow and fast Liberty corners, 5% derate, 2 MHz | | 98.7 | | ns | routed | flow |
+| Phase detector hold slack | slow and fast Liberty corners, 5% derate | | 0.091 | | ns | routed | flow |
+| Area, gleq_core | one half's output stage and comparators, drawn | | 8,503 | | um2 | layout | gleq_core.toml |
+| Area, gleq_pd_pair | both phase detectors, 279 cells, in a 160 um square die | | 4,888 | | um2 | routed | flow |
+
+Min and max of the model rows are over the four corners from `make model-records`, whose model runs are
+`signoff sim signoff/gleq.toml model --corner C`; the typical figure at tt is also the model bench's in the whole
+run. pm_range is asked at tt and ss_hot only; its 54.1 deg at ss_hot misses the 55 deg that pm asks at the
+target Iq (see the limits not met below).
 
 ## Power-up, reset, EN and ACQ
 
 At power-up RST_N is held low. While it is low, each phase detector holds PRESET high, and the charge pump
 holds the hold capacitor at the level of a replica of the follower, where VCORR equals VAG within 2 mV. The
-output stage then runs open-loop at the Iq that the error amplifiers' offsets leave; over the mismatch samples
-that is 0.09 to 6 mA at tt, and each error amplifier's minimum-current clamp keeps its output device at 50 uA or
-more. RST_N is released synchronously: PRESET falls on the third rising clock edge after RST_N rises.
+output stage then runs open-loop at the Iq that the error amplifiers' offsets leave: 89.9 uA to 5.94 mA over
+the mismatch samples at tt, where the error amplifiers' minimum-current clamps keep it from falling further. RST_N
+is asserted asynchronously and released synchronously: PRESET falls on the third rising clock edge after RST_N
+rises.
 
-With ACQ high, acquisition starts with fast steps (8 mV at HOLD, about 20% of Iq each), one decision every
-1.5 us plus the pulse. At each reversal the step halves, by pulse length, to 4, 2 and 1 mV and then the fine
+With ACQ high, acquisition starts with fast steps of 8 mV at HOLD, one decision every 1.5 us plus the pulse. At each reversal the step halves, by pulse length, to 4, 2 and 1 mV and then the fine
 step of 0.5 mV. The detector takes the fine step at the latest 130 us after reset, whatever the state. A
 decision is made only on comparator states sampled at least 1.5 us after the last pulse ended. Once settled,
 the loop rests between the two comparators' thresholds, a window of about 2.5% of Iq, and steps by one fine
 step when Iq leaves it. With ACQ low the detector starts with the fine step; this suits a restart from a
 known state.
 
-EN low freezes the charge pumps: no new pulse starts, and HOLD droops by its leakage. EN is meant for tests.
+EN low freezes the charge pumps: no new pulse starts (one already running finishes, at most 4 us), and HOLD
+droops by its leakage. EN is meant for tests. EN and ACQ reach the detector's registers without a synchroniser
+and are timed as static inputs: change them only while RST_N is low. A change while the clock runs is not
+timed and can leave a register metastable.
 
 ## Application notes
 
@@ -107,8 +145,58 @@ EN low freezes the charge pumps: no new pulse starts, and HOLD droops by its lea
 
 ## Curves
 
-CURVES
+Each curve names the run that made it. The transistor curves are drawn by `make plots` (gleq/plots/) from the
+folders of one whole run of `signoff run signoff/gleq.toml`, the extracted core in both halves.
+
+THD against frequency and amplitude, model, tt (`make model-records`; ss_hot, ss_cold and ff_cold in
+doc/model_thd_ss_hot.png, model_thd_ss_cold.png and model_thd_ff_cold.png, with their CSV). THD rises by about
+25 dB a decade above 10 kHz as the main loop's gain falls, and crosses -60 dBc near 54 kHz at tt and 34 kHz at
+ss_hot (interpolated between the records' points); at ss_cold and ff_cold it stays below -60 dBc up to 60 kHz. The black square is the transistors' figure of the same model run.
+
+![model THD at tt](model_thd_tt.png)
+
+THD spectrum at tt, transistors (thd bench).
+
+![THD spectrum](thd_spectrum_tt.png)
+
+Iq of half A after power-up at each corner, transistors (settle bench). The supplies ramp in 10 us and reset is
+released at 12 us; before that the output stage runs open-loop at its preset.
+
+![Iq after power-up](iq_startup.png)
+
+Loop gain and phase of one half's main loop with the 250 ohm half-load at each corner, transistors (pm bench,
+AC at the target Iq).
+
+![loop gain](loop_gain.png)
+
+Iq of each half and the differential offset over the 30 mismatch samples at tt, transistors (idle bench).
+
+![mismatch](mismatch_histograms.png)
+
+Time to within 5% and final Iq over 1,000 power-ups of the quiescent-current loop with seeded offsets and
+thresholds, model at tt (`make model-records`): none failed to converge.
+
+![power-ups](model_powerup.png)
+
+Layout of gleq_core (doc/gleq_core.md) and the routed gleq_pd_pair (flow/run.sh).
+
+![gleq_core](gleq_core_layout.png)
+
+![gleq_pd_pair](gleq_pd_pair_routed.png)
 
 ## Limits not met
 
-PENDING
+These are open in signoff/pending, with their best figures; doc/failures.md records the attempts.
+
+- Two of the 30 mismatch samples (12 and 13) and the reach run at ss_hot stop in ngspice with "timestep too
+  small", so Iq and offset over mismatch have 28 samples and the reach time has no figure at ss_hot. The 28
+  samples give 186.0 to 212.5 uA and -3.2 to 5.7 mV, inside 160 to 240 uA and +/-20 mV. The stops come from
+  ngspice's Newton iteration, which fails at ordinary circuit events at every step length; about 6 to 9% of the
+  idle runs stop under every bench variant tried.
+- Where the error amplifiers' minimum-current clamps carry the output stage, the main loop's phase margin falls
+  below the 55 deg asked at the target Iq: 54.1 deg at ss_hot without resistive load with HOLD 0.3 V below its
+  preset (pm_range), and 45.2 to 65.8 deg where the clamps just take over (HOLD 0.06 V below its preset, loop
+  bench). The gain margin stays at 17.0 dB or more. In normal operation Iq sits within 3% of 200 uA, where the
+  margin is 59.3 deg or more.
+- The crossing of ff transistors with wcs passives at -40 C and 3.465 V stops in ngspice at 29.4 us, so it has no
+  figure.

@@ -132,7 +132,7 @@ Model THD, 3 Vpp differential (doc/model_thd_CORNER.csv and .png; every point ra
 | ss_cold | -88.58 | -82.93 | -70.44 | -65.99 | -61.81 | -88.09 | -82.77 |
 | ff_cold | -87.71 | -84.06 | -71.91 | -67.62 | -63.44 | -88.88 | -83.90 |
 
-THD rises by about 20 dB a decade above 10 kHz, as the main loop's gain falls. The model puts THD above -60 dBc
+THD rises by about 25 dB a decade above 10 kHz, as the main loop's gain falls. The model puts THD above -60 dBc
 at 60 kHz at tt (-58.38 dBc) and from 45 kHz at ss_hot (-56.69 dBc). The specification's limit holds at 10 kHz,
 where the worst corner, ss_hot, has 14.2 dB of room on the model and 12.8 dB on transistors.
 
