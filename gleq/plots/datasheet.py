@@ -61,7 +61,7 @@ def loop_gain(spec, out):
         phase.semilogx(data["frequency"], data["loop_deg"], linewidth=1, label=corner)
     gain.set_ylabel("loop gain (dB)")
     gain.set_ylim(-40, 80)
-    gain.set_title("main loop of one half, 250 ohm half-load, pm bench, extracted core")
+    gain.set_title("main loop of one half, 250 ohm, pm bench, extracted core", fontsize=10)
     phase.set_ylabel("phase (deg)")
     phase.set_xlabel("frequency (Hz)")
     for axes in (gain, phase):

@@ -44,7 +44,59 @@ halves and the other blocks from their schematics (cells/*.spice), on IHP SG13G2
 rows of gleq.toml "on the schematic", since every block but the core is simulated from its schematic; the core in
 those runs is its extracted netlist.
 
-RESULTS
+| figure (limit) | tt | ss_hot | ss_cold | ff_cold | bench |
+|---|---|---|---|---|---|
+| iq, Iq of each output stage (160 to 240 uA) | IQ_TT | IQ_SH | IQ_SC | IQ_FC | idle |
+| open-loop Iq at the preset, 8 to 10 us (printed only) | 250.5 | 305.2 | 245.5 | 225.3 | idle |
+| hold_v, each half's settled HOLD (V) | HOLD_TT | HOLD_SH | HOLD_SC | HOLD_FC | idle |
+| power (at most 6 mW, at tt) | P_TT | P_SH | P_SC | P_FC | idle |
+| thd, 10 kHz, 3 Vpp differential (at most -60 dBc; stretch -70 at tt) | -78.38 | -72.75 | -81.84 | -83.11 | thd |
+| gain (1.3916 to 1.4484; gain_tt 1.4058 to 1.4342) | 1.42123 | 1.42127 | 1.42130 | 1.42118 | thd |
+| settle, Iq within 5% after the supply ramp (at most 200 us); ripple | 17.19; 0.00% | 18.61; 0.00% | 26.29; 0.00% | 16.68; 0.00% | settle |
+| pm with 250 ohm, the differential-mode share of the load (at least 55 deg) | 63.03 | 59.33 | 75.63 | 64.56 | pm |
+| pm without load, the common mode (deg) | 75.87 | 73.32 | 88.50 | 75.81 | pm |
+| ugf_mhz with the load; without | 0.90; 1.23 | 0.61; 0.85 | 1.12; 1.55 | 1.28; 1.75 | pm |
+| gain_margin over HOLD's range and both loads (at least 10 dB) | 24.39 | 26.62 | 17.39 | 16.96 | loop |
+| reach from HOLD 0.3 V off (at most 200 us); final Iq (uA) | 132.18; 199.36, 202.22 | run stops at 93.35 us (listed) | not asked | not asked | reach |
+| pm_range, low end and 10 Iq, with and without load (at least 55 deg) | 67.38 to 96.77 | 54.07 to 98.48 (missed, listed) | not asked | not asked | pm_range |
+| peak current at 0.8 V headroom (at least 3.3 mA) | not asked | 17.76 to 28.77 mA | 19.31 to 58.59 mA | not asked | peak |
+| VCORR less VAG at the preset (+/-2 mV) | -0.013 | -0.026 | 0.008 | -0.006 | buf |
+| attenuation k_inverse (20 to 40) | 31.41 | 31.47 | 31.06 | 31.35 | buf |
+| model_thd, the model's THD less the transistors' at 10 kHz, 3 Vpp (-3 to 3 dB, at tt) | -1.11 (model -79.49, transistors -78.38 dBc) | -1.41 | -1.09 | -0.96 | model |
+
+The model_thd figures at ss_hot, ss_cold and ff_cold come from `signoff sim signoff/gleq.toml model --corner C`
+(the runs of `make model-records`), not from the whole run, which holds that row at tt alone.
+
+Mismatch, 30 fixed-seed samples at tt (idle): samples 12 and 13 stop ("timestep too small", listed); the 28 that
+ran give Iq MC_IQ uA (iq_mc, 160 to 240), offset MC_VOS mV (offset_mc, +/-20 mV) and an open-loop Iq from
+89.9 uA to 5.94 mA, which the minimum-current clamps keep from falling further. Noise of the rppd attenuator at
+VCORR, 10 kHz, tt: 18.79 nV/rtHz, of which the resistors give 18.66 and the follower 1.33 (buf). settle_late
+(VDDD ramped 20 us after VDD, ss_cold, VDD 3.465 V, VDDD 1.08 V): 8.11 us, HOLD within 0.011 mV of its preset
+until reset ends, final Iq 201.40 uA.
+
+The phase detector's benches count 0 failed checks (logic): a Verilator bench compares both halves, clock by
+clock, with a reference model written apart from the RTL (benches/logic/detector_model.h) and checks the
+detector's rules on its outputs, over reset, acquisition from Iq/10 and 10 Iq, the 130 us limit, a landing in the
+mixed band followed by droop, EN and ACQ low, the 1.5 us wait, a directed sequence and seeded random sequences
+and plants; the Icarus reset test starts with every input at X and finds no unknown output once reset is
+asserted (35,746 checks). The OpenROAD flow of gleq_pd_pair (flow/run.sh) gives a worst setup slack of 98.74 ns
+and a worst hold slack of 0.091 ns over the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners with a
+derate of 0.95 early and 1.05 late, on the routed block's parasitics, and 0 violations from the detailed router
+and the kit's KLayout deck (its main rules; the density rules, which belong to the whole chip after fill, and
+the extra rules, which the kit marks as unverified, are left out). Synthesis gives 279 cells, 4,888 um2, in a
+160 um square die.
+
+Planted faults, each a patch applied to a copy by the faults check: fault 1 (UP and DN swapped at the charge
+pump) takes iq_tt to F1 uA; fault 2 (Cc1 drawn at a quarter of its area) takes pm_tt to 29.71 deg; fault 4 (the
+decision decode inverted in gleq_pd) takes logic to 53,810 failed checks; fault 3 (a sense device drawn with two
+fingers) fails LVS in gleq_core.toml.
+
+The drawn core (doc/gleq_core.md): `signoff run signoff/gleq_core.toml` gives SIGNOFF PASS, DRC clean, LVS
+matched, 8,503 um2, iq_trip 197.61 to 202.61 uA over the four corners on the extracted netlist.
+
+The datasheet's transistor curves (doc/iq_startup.png, loop_gain.png, mismatch_histograms.png,
+thd_spectrum_tt.png) are drawn by `make plots` from the folders of the whole run; the model's records
+(doc/model_thd_*.png and .csv, model_powerup.png and .csv) by `make model-records`.
 
 ### CI's budget
 
@@ -52,7 +104,20 @@ BUDGET
 
 ## Known problems
 
-KNOWN
+- Three co-simulated runs of the whole set stop with "timestep too small": mismatch samples 12 and 13 at tt
+  and reach at ss_hot, so iq_mc, offset_mc, reach and reach_iq lack those figures (signoff/pending). In a stopping
+  run Newton's iteration fails at every step length down to ngspice's minimum, at ordinary events; every change
+  to a deck or circuit reshuffles which runs stop, at 6 to 9% of the idle runs. doc/failures.md has the runs and
+  the attempts.
+- The main loop's phase margin falls under 55 deg where the error amplifiers' minimum-current clamps carry the
+  output stage: 54.07 deg at ss_hot without the load at HOLD 0.3 V below its preset (pm_range, listed), and
+  45.18 to 65.75 deg where the clamps take over (loop bench, listed as pm_clamp_edge); the gain margin is
+  16.96 dB or more everywhere.
+- At ss_cold the AC benches' operating points come from ngspice's transient fallback (signoff notes it).
+- The crossing of ff transistors with wcs passives (-40 C, 3.465 V), an own deck outside CI, stops at 29.36 us.
+- The model puts THD above -60 dBc from about 54 kHz at tt and 34 kHz at ss_hot (doc/model.md); the
+  specification's limit is at 10 kHz.
+- EN and ACQ enter the phase detector without a synchroniser and must change only while RST_N is low.
 
 ## Set-up and use
 
