@@ -28,20 +28,20 @@ vacq acq_s 0 {vddd}
 + i(vdo_a) i(vso_a) i(vdo_b) i(vso_b)
 
 .control
-tran 50n 100u uic
+tran 50n 120u uic
 let iq_a = (i(vdo_a) + i(vso_a)) * 10 / 21
 let iq_b = (i(vdo_b) + i(vso_b)) * 10 / 21
 let vos = v(outp) - v(outn)
 let p_supply = -i(vsup) * v(vdd_s) - i(vsupd) * v(vddd_s)
-meas tran iq_a_avg avg iq_a from=80u to=100u
-meas tran iq_b_avg avg iq_b from=80u to=100u
+meas tran iq_a_avg avg iq_a from=100u to=120u
+meas tran iq_b_avg avg iq_b from=100u to=120u
 meas tran iq_a_open avg iq_a from=8u to=10u
 meas tran iq_b_open avg iq_b from=8u to=10u
-meas tran vos_avg avg vos from=80u to=100u
-meas tran p_avg avg p_supply from=80u to=100u
-meas tran vdd_avg avg v(vdd_s) from=80u to=100u
-meas tran hold_a avg v(xdut.xa.hold) from=80u to=100u
-meas tran hold_b avg v(xdut.xb.hold) from=80u to=100u
+meas tran vos_avg avg vos from=100u to=120u
+meas tran p_avg avg p_supply from=100u to=120u
+meas tran vdd_avg avg v(vdd_s) from=100u to=120u
+meas tran hold_a avg v(xdut.xa.hold) from=100u to=120u
+meas tran hold_b avg v(xdut.xb.hold) from=100u to=120u
 let iq_ua = iq_a_avg * 1e6
 print iq_ua
 let iq_ua = iq_b_avg * 1e6

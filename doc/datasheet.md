@@ -68,7 +68,7 @@ signoff/gleq.toml` (benches named in the last column); the model's from its benc
 
 | parameter | conditions | min | typ (tt) | max | unit | level | bench |
 |---|---|---|---|---|---|---|---|
-| Iq, quiescent current of each output stage | loop settled, 70 to 90 us after reset | 199.9 | 199.9 | 202.8 | uA | extracted | idle |
+| Iq, quiescent current of each output stage | loop settled, 90 to 110 us after reset | 199.9 | 199.9 | 202.8 | uA | extracted | idle |
 | Iq over mismatch | 30 samples at tt | 186.0 | | 212.5 | uA | extracted | idle (28 samples ran) |
 | Iq, open loop at the preset | reset held, 8 to 10 us | 225.3 | 250.5 | 305.2 | uA | extracted | idle |
 | Iq, open loop over mismatch | 30 samples at tt | 89.9 | | 5,940 | uA | extracted | idle (28 samples ran) |
