@@ -245,10 +245,13 @@ Review of the plan for the corners, the core, the model and the logic
      - Per-bench CPU-minutes measured and budgeted (main phase <= 160 CPU-minutes, tail <= 5 minutes); runs cut at
        their cause; faults aimed at rows held at tt alone.
      - .ci/run's printed wall time; the README's budget table.
-     - Closed. In the whole run the main phase took 149.3 CPU-minutes (21.5 minutes of wall time on 8 cores) and
-       the tail 4.4 minutes (faults 227 s, gleq_core.toml 39 s of checks); .ci/run printed 27 min 4 s on a clean
-       clone, gleq.toml SIGNOFF OPEN and gleq_core.toml SIGNOFF PASS. Fault 1 reruns idle at tt alone (row iq_tt),
-       fault 3 the core's LVS. The README's budget table has each bench.
+     - Open: missed in the final run. With the model, logic and flow benches and faults 2 and 4 added, the main
+       phase took 195.3 CPU-minutes (28.1 minutes of wall time on 8 cores) and the tail 4.7 minutes; .ci/run
+       printed 33 min 59 s on a clean clone (gleq.toml SIGNOFF OPEN, gleq_core.toml SIGNOFF PASS beside it). The
+       same benches printed 29 min 56 s earlier that day (ff8f422), with 102.5 CPU-minutes for the idle runs that
+       took 120.7 in the final run. Faults aim at rows held at tt alone (iq_tt, pm_tt, logic) and run side by side.
+       The reach run at tt starts last, since runs are dispatched in row order, and ends the main phase. The
+       README's budget table has each bench.
    * - P3
      - The model's THD would miss the transistors by about 27 dB; the THD residue sat at reltol 1e-4.
      - major

@@ -46,10 +46,10 @@ those runs is its extracted netlist.
 
 | figure (limit) | tt | ss_hot | ss_cold | ff_cold | bench |
 |---|---|---|---|---|---|
-| iq, Iq of each output stage (160 to 240 uA) | IQ_TT | IQ_SH | IQ_SC | IQ_FC | idle |
+| iq, Iq of each output stage (160 to 240 uA) | 199.93 | 202.49 | 202.77 | 200.39 | idle |
 | open-loop Iq at the preset, 8 to 10 us (printed only) | 250.5 | 305.2 | 245.5 | 225.3 | idle |
-| hold_v, each half's settled HOLD (V) | HOLD_TT | HOLD_SH | HOLD_SC | HOLD_FC | idle |
-| power (at most 6 mW, at tt) | P_TT | P_SH | P_SC | P_FC | idle |
+| hold_v, each half's settled HOLD (V) | 0.897 | 0.854 | 0.700 | 0.970 | idle |
+| power (at most 6 mW, at tt) | 2.338 | 2.235 | 2.237 | 2.467 | idle |
 | thd, 10 kHz, 3 Vpp differential (at most -60 dBc; stretch -70 at tt) | -78.38 | -72.75 | -81.84 | -83.11 | thd |
 | gain (1.3916 to 1.4484; gain_tt 1.4058 to 1.4342) | 1.42123 | 1.42127 | 1.42130 | 1.42118 | thd |
 | settle, Iq within 5% after the supply ramp (at most 200 us); ripple | 17.19; 0.00% | 18.61; 0.00% | 26.29; 0.00% | 16.68; 0.00% | settle |
@@ -68,7 +68,7 @@ The model_thd figures at ss_hot, ss_cold and ff_cold come from `signoff sim sign
 (the runs of `make model-records`), not from the whole run, which holds that row at tt alone.
 
 Mismatch, 30 fixed-seed samples at tt (idle): samples 12 and 13 stop ("timestep too small", listed); the 28 that
-ran give Iq MC_IQ uA (iq_mc, 160 to 240), offset MC_VOS mV (offset_mc, +/-20 mV) and an open-loop Iq from
+ran give Iq 186.01 to 212.51 uA (iq_mc, 160 to 240), offset -3.22 to 5.69 mV (offset_mc, +/-20 mV) and an open-loop Iq from
 89.9 uA to 5.94 mA, which the minimum-current clamps keep from falling further. Noise of the rppd attenuator at
 VCORR, 10 kHz, tt: 18.79 nV/rtHz, of which the resistors give 18.66 and the follower 1.33 (buf). settle_late
 (VDDD ramped 20 us after VDD, ss_cold, VDD 3.465 V, VDDD 1.08 V): 8.11 us, HOLD within 0.011 mV of its preset
@@ -87,7 +87,7 @@ the extra rules, which the kit marks as unverified, are left out). Synthesis giv
 160 um square die.
 
 Planted faults, each a patch applied to a copy by the faults check: fault 1 (UP and DN swapped at the charge
-pump) takes iq_tt to F1 uA; fault 2 (Cc1 drawn at a quarter of its area) takes pm_tt to 29.71 deg; fault 4 (the
+pump) takes iq_tt to 7,744 uA; fault 2 (Cc1 drawn at a quarter of its area) takes pm_tt to 29.71 deg; fault 4 (the
 decision decode inverted in gleq_pd) takes logic to 53,810 failed checks; fault 3 (a sense device drawn with two
 fingers) fails LVS in gleq_core.toml.
 
@@ -100,7 +100,39 @@ thd_spectrum_tt.png) are drawn by `make plots` from the folders of the whole run
 
 ### CI's budget
 
-BUDGET
+CPU-minutes of each bench in the final whole run (.ci/run on a clean clone of 45b07ef): the sum over its
+corners and samples of each run's time from its folder's files, 8 runs at once on 8 cores, so the times of a
+loaded machine. The budget is 160 CPU-minutes for the main phase and 5 minutes of wall time for the tail after
+it.
+
+| bench | runs | CPU-minutes | longest run (min) |
+|---|---|---|---|
+| idle (4 corners and 30 samples) | 34 | 120.7 | 8.2 |
+| thd | 4 | 19.6 | 5.6 |
+| reach (the ss_hot run stops at 93 us) | 2 | 12.9 | 8.5 |
+| loop | 4 | 10.4 | 4.3 |
+| settle | 4 | 9.5 | 3.0 |
+| pm | 4 | 8.0 | 2.8 |
+| model (block runs beside one transistor THD run) | 1 | 4.1 | 4.1 |
+| flow (OpenROAD on up to 2 threads, then the kit's DRC) | 1 | 4.0 | 4.0 |
+| pm_range | 2 | 3.5 | 1.8 |
+| settle_late | 1 | 1.8 | 1.8 |
+| logic, peak, buf | 7 | 0.6 | 0.4 |
+| main phase | 64 | 195.3 | 28.1 minutes of wall time |
+| tail: the faults check (three faults side by side; fault 1's idle run at tt, 4.7 min) | | | 4.7 minutes of wall time |
+
+.ci/run printed 33 min 59 s, with gleq.toml SIGNOFF OPEN and gleq_core.toml SIGNOFF PASS (which ran beside it, in
+56 s of checks). Both CI aims are missed in that run: 30 minutes of wall time and 160 CPU-minutes. The
+same benches took less on the same machine earlier the same day: the run of ff8f422 printed 29 min 56 s, with
+102.5 CPU-minutes for the idle runs that took 120.7 here (the decks are the same). Two effects set the main
+phase. signoff dispatches runs in the order of the rows, locked rows first, so the reach run at tt (6.7 to 8.5
+minutes) starts last and ends the phase. The mismatch samples take 2 to 4 times the time points of the corner
+runs (12,328 against 3,487 at tt), because the limit cycle's pump pulses each need fine steps. The cuts made:
+a digital clock in place of a sine on an analog node (steps of 50 ns instead of 35 ns), phase margins by AC instead
+of tones, 120 us idle runs, a 60 us idle part in thd, one reach run at each corner, xtrtol 7, faults aimed at
+rows held at tt alone and run side by side, the configurations run side by side, and the sizing tables built beside
+the tests. Shorter idle runs do not serve: with 100 us runs (window 80 to 100 us) mismatch sample 7 was still
+acquiring and read 362.5 uA. Any change that alters a co-simulated run's time points moves the stops.
 
 ## Known problems
 
@@ -118,6 +150,8 @@ BUDGET
 - The model puts THD above -60 dBc from about 54 kHz at tt and 34 kHz at ss_hot (doc/model.md); the
   specification's limit is at 10 kHz.
 - EN and ACQ enter the phase detector without a synchroniser and must change only while RST_N is low.
+- CI's wall time and CPU budget are missed in the final run: 33 min 59 s and 195.3 CPU-minutes against 30
+  minutes and 160 (the budget table above); the same benches took 29 min 56 s earlier the same day.
 
 ## Set-up and use
 

@@ -64,7 +64,8 @@ corners (tt: 3.3 V, 27 C; ss_hot: ss, 3.135 V, 105 C; ss_cold: ss, 3.135 V, -40 
 -40 C; passives wcs at ss and bcs at ff) or, where stated, over 30 mismatch samples at tt. The level says whether
 a figure comes from the model, the schematic or the extracted core (gleq_core drawn and extracted in both
 halves, every other block from its schematic). Transistor figures come from one run of `signoff run
-signoff/gleq.toml` (benches named in the last column); the model's from its bench in the same run.
+signoff/gleq.toml` (.ci/run on a clean clone of 45b07ef; benches named in the last column); the model's at tt
+from its bench in the same run.
 
 | parameter | conditions | min | typ (tt) | max | unit | level | bench |
 |---|---|---|---|---|---|---|---|
@@ -146,7 +147,8 @@ timed and can leave a register metastable.
 ## Curves
 
 Each curve names the run that made it. The transistor curves are drawn by `make plots` (gleq/plots/) from the
-folders of one whole run of `signoff run signoff/gleq.toml`, the extracted core in both halves.
+folders of one whole run of `signoff run signoff/gleq.toml` (.ci/run on a clean clone of 45b07ef), the extracted core
+in both halves.
 
 THD against frequency and amplitude, model, tt (`make model-records`; ss_hot, ss_cold and ff_cold in
 doc/model_thd_ss_hot.png, model_thd_ss_cold.png and model_thd_ff_cold.png, with their CSV). THD rises by about
