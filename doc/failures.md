@@ -293,3 +293,18 @@ Each entry is a failure met while designing GLEQ: what was seen, why, and what w
 - Fix: flow/post_cts.tcl renames those buffers without brackets once the tree is built. Renaming every
   instance with brackets was tried first: the SPEF writer then wrote the registers' new names in a form that
   its reader refused as a syntax error, and the flow stopped.
+
+## The model's distortion 6 dB off at a wrong amplitude
+- Symptom: a first model run at tt put THD about 6 dB above the transistors (near -72 dBc against -78.38 dBc).
+- Cause: the local loop's block run was driven to 1.5 V peak a half, reading 3 Vpp differential as one half's
+  peak; 3 Vpp differential is 0.75 V peak a half, and at 1.5 V each output came within 0.15 V of a rail.
+- Fix: the block run is driven to 0.75 V peak (PEAK in gleq/model/bench.py); the model then gives -79.49 dBc
+  against -78.38 dBc at tt.
+
+## Idle runs cut to 100 us read an unsettled sample
+- Symptom: with the idle bench cut from 120 to 100 us (window 80 to 100 us) for CI's time, mismatch sample 7
+  read 362.5 uA (224.0 uA with 110 us, window 90 to 110 us), where 120 us gives a value inside 186.01 to
+  212.51 uA.
+- Cause: that sample is still acquiring 70 to 90 us after reset; the model's power-ups also reach 98 us to
+  settle.
+- Fix: the idle bench stays at 120 us (window 100 to 120 us), and CI's time stays over its aim (README).
