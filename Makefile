@@ -9,7 +9,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export PDK_ROOT ?= /opt/pdk
 export MPLBACKEND := Agg
 
-.PHONY: all driver test pytest signoff tables cosim venv layout clean crossings logic plots flow model-records
+.PHONY: all driver test pytest signoff tables cosim venv layout clean crossings logic plots flow model-records probe
 
 all: cosim tables
 
@@ -135,6 +135,14 @@ build/crossings/%/run.log: benches/idle.sp benches/driver.inc $(wildcard cells/*
 	  echo ".end"; } > $$dir/run.sp; \
 	cd $$dir && ngspice -b run.sp > run.log 2>&1 || true; \
 	tr '\r' '\n' < run.log | grep -E '^(iq_ua|iq_open_ua|vos_mv|p_mw|hold_v) =|Timestep too small'
+
+# a diagnostic: the kit's PSP library wrapped so that ngspice logs runaway iterates (tools/osdi_probe.c, and
+# doc/failures.md for its use); no bench or check depends on it
+probe: build/probe/psp103_probe.osdi
+
+build/probe/psp103_probe.osdi: tools/osdi_probe.c
+	@mkdir -p $(@D)
+	gcc -O2 -Wall -shared -fPIC -o $@ $< -ldl -lm
 
 clean:
 	rm -rf build

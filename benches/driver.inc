@@ -42,7 +42,7 @@ rpd8 pd_preset_b preset_b 2k
 * The detector's outputs: edges of 5 ns, slower than a standard cell's, so the shifters see the longer overlap.
 * With 0.2 ns and 1 ns, runs stopped on detector output events (doc/failures.md)
 .model dac_vddd dac_bridge(out_low=0 out_high={vddd} t_rise=5n t_fall=5n)
-* The detector's output delay, 100 ns, is longer than any bench's largest time step (50 ns): d_cosim runs the
+* The detector's output delay, 100 ns, is longer than any bench's largest time step (10 ns): d_cosim runs the
 * logic once a step is accepted, and an output that falls more than the delay before the step's end makes it cut
 * the step back, which stopped runs with "timestep too small" at the detector's input events (doc/failures.md)
 .model gleq_pd_pair d_cosim simulation="$ROOT/build/cosim/gleq_pd_pair.so" delay=100n

@@ -28,7 +28,9 @@ vacq acq_s 0 {vddd}
 + i(vdo_a) i(vso_a) i(vdo_b) i(vso_b)
 
 .control
-tran 50n 120u uic
+* steps of 10 ns at most: a comparator or shifter that switched inside a longer step sent the solver's iterates
+* away and stopped the run (doc/failures.md)
+tran 50n 120u 0 10n uic
 let iq_a = (i(vdo_a) + i(vso_a)) * 10 / 21
 let iq_b = (i(vdo_b) + i(vso_b)) * 10 / 21
 let vos = v(outp) - v(outn)

@@ -43,7 +43,9 @@ sforce_b xdut.xb.hold force_b force_on 0 bench_switch
 .control
 set wr_singlescale
 set wr_vecnames
-tran 50n 230u uic
+* steps of 10 ns at most: a comparator or shifter that switched inside a longer step sent the solver's iterates
+* away and stopped the run (doc/failures.md)
+tran 50n 230u 0 10n uic
 let iq_a = (i(vdo_a) + i(vso_a)) * 10 / 21
 let iq_b = (i(vdo_b) + i(vso_b)) * 10 / 21
 meas tran hold_a_start find v(xdut.xa.hold) at=9u

@@ -38,7 +38,9 @@ sforce_b xdut.xb.hold force_b force_on 0 bench_switch
 
 .control
 save v(xdut.xa.hold) v(xdut.xb.hold)
-tran 50n 60u uic
+* steps of 10 ns at most: a comparator or shifter that switched inside a longer step sent the solver's iterates
+* away and stopped the run (doc/failures.md)
+tran 50n 60u 0 10n uic
 meas tran hold_a_idle avg v(xdut.xa.hold) from=40u to=60u
 meas tran hold_b_idle avg v(xdut.xb.hold) from=40u to=60u
 print hold_a_idle hold_b_idle
@@ -49,7 +51,7 @@ alterparam acquire = 0
 alterparam force = 1
 reset
 save v(outp) v(outn) v(inp) v(inn)
-tran 25n 120u uic
+tran 25n 120u 0 10n uic
 set wr_singlescale
 set wr_vecnames
 wrdata thd_wave.txt v(outp) v(outn) v(inp) v(inn)

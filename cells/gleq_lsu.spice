@@ -16,15 +16,18 @@ xmni inb in vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd
 xmpi inb in vddd vddd sg13_hv_pmos w=2.5u l=0.4u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u
 xlatch in inb q qb vdd vss gleq_lsu_latch
 
-* break-before-make outputs
-xmn1 out qb vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ cross-coupled nor, wn 1u: break-before-make at both edges (an overlap ties hold to the dump node: 0.1 fC a pulse per mV of its offset); 20 fF of cp gates and wire
-xmn1f out outb vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmp1s n1 qb vdd vdd sg13_hv_pmos w=4u l=0.4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ nor series pmos, 4u each (2u equivalent); the other output's gate is next to the output
-xmp1 out outb n1 vdd sg13_hv_pmos w=4u l=0.4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xmn2 outb q vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmn2f outb out vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmp2s n2 q vdd vdd sg13_hv_pmos w=4u l=0.4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xmp2 outb out n2 vdd sg13_hv_pmos w=4u l=0.4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* break-before-make outputs, from the latch's own edges: its input nmos pull q or qb down at once, and its weak
+* pmos pull the other node up over about a nanosecond, so a buffer of q (out) and one of qb (outb) each turn off
+* on the fast fall and on on the slow rise. No feedback between the outputs: cross-coupled nor gates here switched
+* regeneratively within one time step, and the solver's iterates ran away there (doc/failures.md)
+xmq1n qd q vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ first inverter, wn 0.5u wp 1u: 3 fF on q, which carries 20 fF already
+xmq1p qd q vdd vdd sg13_hv_pmos w=1u l=0.4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmo1n out qd vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ output inverter, wn 1u wp 2u: the nor's drive (1u, 4u in series); 20 fF of cp gates and wire
+xmo1p out qd vdd vdd sg13_hv_pmos w=2u l=0.4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmq2n qbd qb vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ the same buffer on qb
+xmq2p qbd qb vdd vdd sg13_hv_pmos w=1u l=0.4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmo2n outb qbd vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmo2p outb qbd vdd vdd sg13_hv_pmos w=2u l=0.4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 .ends gleq_lsu_pulse
 
 * up-shifters vddd -> vdd; while vddd is absent, preset = 1 and up = dn = fast = 0

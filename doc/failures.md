@@ -143,25 +143,50 @@ Each entry is a failure met while designing GLEQ: what was seen, why, and what w
 - What the stops are, from the decks of samples 12 and 13 of that run rerun alone with every node saved (each
   stops again at the same time): Newton's iteration fails at a step of normal size and then at every smaller step,
   down to ngspice's minimum of 5e-19 s. Sample 13 stops 0.8 ns after the end of a 5 ns detector edge, while four
-  level shifters switch at once (up and fast of one half, dn and fast of the other): their complement outputs fall
-  at about 4 V/ns with steps of 70 to 90 ps, and the charge pump's current-source nodes, which float for the
-  break-before-make gap, are kicked 0.1 V by the switches' overlap charge. Sample 12 stops with steps of 24 to 45
-  ns while half A's P comparator turns over slowly, with no digital event near. The report "cause unrecorded" is
-  XSPICE's input limiting of a code model, which counts a non-convergence without naming a node; with that
-  limiting opened (options convstep and convabsstep of 100) sample 13 stops at the same time naming
-  xdut.xa.xcp.pbc, with KLU in place of SPARSE naming vdd, and with itl4 at 40 or 100 it stops at the same time.
-  A failure at every step length, even where every node with capacitance is pinned, is not the circuit's
-  equations; by ngspice's source (dctran.c, niiter.c and osdiload.c, read, not checked in a run), a step that
-  fails is retried from the last iterate of the failed attempt, which the kit's OSDI devices read as their
-  terminal voltages, where ngspice's own device models restart from their saved states.
-- Two more attempts, each judged by a count of stops: a 1e-12 S shunt from every node (.options rshunt=1e12)
-  passed samples 12 and 13, but 2 of the first 17 idle runs at tt then stopped (samples 9 and 10, at 16.3568 and
-  19.3567 us, again 0.8 ns after a detector edge); a shunt of 1e-15 S also passed sample 13, and it already
-  moves the time points from 0.44 us on, so any such change reshuffles the runs rather than removing a cause.
-  50 fF (cap_cmim) on each level shifter's outputs, edges of about 1 ns in place of 0.3 ns, passed samples 13
-  and 9 of the shunt run, but 3 of 32 idle runs stopped (samples 20, 26 and 30 at 67.21, 29.31 and 39.35 us);
-  the circuit was left as it was. Over every variant the rate stays at 6 to 9% of the idle runs. The runs that
-  stop stand in signoff/pending.
+  level shifters switch at once; sample 12 while half A's P comparator turns over, with no digital event near.
+  Options that change only a failing step's iterations (itl4 at 40 or 100) left both stops in place; a 1e-12 S
+  shunt from every node and 50 fF on the level shifters' outputs each passed them but stopped other samples (2 of
+  17 and 3 of 32 idle runs), the circuit was left as it was, and over every variant the rate stayed at 6 to 9% of
+  the idle runs.
+- Cause, found: the iterates run away and end as NaN, from which no retry can recover.
+  - The same two decks with `set ngdebug` print "non-convergence, node vdd is nan" at every attempt before the
+    stop: the solution holds NaN.
+  - tools/osdi_probe.c (`make probe`) wraps the kit's psp103.osdi so that ngspice logs every MOS evaluation whose
+    terminal voltages lie beyond +/-20 V or whose results are not finite. On sample 13 the attempt at 16.35686 us
+    has the shifter's output nodes (the cross-coupled NOR pair of FAST in both halves) at -212 to +123 V, then
+    the pump's switches, then the iterates climb to 1e4 V and more, and the first NaN comes out of a core NMOS
+    evaluated at 9,867 V drain and 31,290 V gate. On sample 12 the attempt at 29.7096 us is a 47 ns step across
+    the P comparator's turnover: its 1.2 V output inverter's drain goes to 1,537 V, then -24,110 V, and a core
+    PMOS returns NaN at 7.6e7 V on its gate.
+  - From there ngspice cuts the step by 8 and tries again, but it starts each retry from the last iterate
+    (dctran.c, niiter.c), and the kit's OSDI devices read their terminal voltages from it (osdiload.c), where
+    SPICE's own MOS models predict from their saved states and limit each iteration's voltage step. PSP has no
+    such limiting. A NaN iterate gives NaN at every step length, so the run stops; the report "cause unrecorded"
+    is XSPICE's input check of the bridges, which meets the NaN first.
+  - Counted with the probe on idle decks of mismatch samples 1 to 7 at tt (ngspice alone, the extracted core
+    and the schematics of that run): 182 attempts with iterates beyond 20 V in 7 runs, 28 of them beyond 100 V,
+    none of these runs stopping. Each such attempt risks a NaN; about one in 55 beyond 100 V ended in one over
+    the whole run's rate. They sit where a step spans a fast edge: 137 within 7 ns of a detector output event
+    (the shifters' latches and their cross-coupled NOR outputs, and the pump switches they drive), the rest at a
+    comparator's turnover (its output inverters), a few in the pump's current-source stacks at start-up.
+- Fix, two parts, each counted with the probe on idle decks at tt:
+  - The largest time step of the co-simulated benches (idle, thd, settle, settle_late, reach) is 10 ns, from 50.
+    Samples 1 to 7 with 10 ns: 5 attempts beyond 20 V, one beyond 100 V (121 V, on a NOR output 0.8 ns after a
+    detector edge). With 20 ns (samples 1, 2, 3, 5, 6, 7, 12, 13): 13 beyond 20 V, 6 beyond 100 V; with 15 ns
+    (samples 3, 5): one beyond 20 V. Samples 12 and 13 ran through with 20 ns. It costs time points: on sample 3,
+    6,156 with 50 ns, 9,477 with 20 ns, 11,387 with 15 ns and 15,230 with 10 ns, and 20,411, 26,964, 30,779 and
+    38,930 Newton iterations.
+  - gleq_lsu's pulse channels drive their outputs through a buffer of each latch node in place of the
+    cross-coupled NOR pair, so that no two outputs regenerate together inside one step. The latch's fast
+    pull-downs and slow pull-ups still give break-before-make, by 1.1 ns or more at tt, 0.77 ns at ff_cold (bench
+    lsu, row bbm_gap). Unlike the first shifters' single inverters (next-but-one entry), the buffer inverts twice,
+    so the order of the edges is reversed. With the buffers and 20 ns steps the shifters' attempts went away
+    (samples 1 to 7: 4 attempts left, 2 beyond 100 V, all at a comparator's turnover); with 15 ns, 2 beyond 100 V
+    in samples 8 to 14, again at a comparator.
+  - Not kept: 40 iterations per step (itl4) on top of the buffers and 20 ns (sample 12's stop stayed in place,
+    its first attempt already reached 7e11 V); the kit's antenna diodes (dantenna, dpantenna) on the comparator
+    outputs, whose built-in diode model limits its own iterations, which held every run at 0.44 us.
+- Count after the fix: RESULT
 
 ## A half started low never converged, and the settling figure passed it
 - Symptom: in the reach bench at tt, the half started 0.3 V below its preset stayed at 0.08 uA for 250 us, yet
