@@ -7,7 +7,7 @@ model and the logic by reading (P1 to P5). Each row gives the failing case, its 
 for none), the test or run that covers it, and its status with the figures that run gave.
 
 Unless a row names another command, figures come from one whole run of ``signoff run signoff/gleq.toml`` as
-.ci/run calls it on a clean clone of this milestone's tree (every bench at its rows' corners and samples, with
+.ci/run calls it on a clean clone of this milestone's tree, a91df86 (every bench at its rows' corners and samples, with
 the extracted gleq_core in both halves and every other block from its schematic, and the faults check), and from
 ``signoff run signoff/gleq_core.toml`` for the core.
 
@@ -29,24 +29,23 @@ First review
      - fatal
      - VCORR on ea_n's (+), VAG on ea_p's (+).
      - Idle row iq; planted fault 1 (UP and DN swapped) fails it.
-     - Closed. iq at tt 199.93, ss_hot 202.49, ss_cold 202.77, ff_cold 200.39 uA. Fault 1
+     - Closed. iq at tt 200.16, ss_hot 202.53, ss_cold 202.87, ff_cold 200.92 uA. Fault 1
        (tests/faults/swap_up_dn.patch) is aimed at row iq_tt (idle at tt alone); in CI's faults check it turns
-       that row from met to missed: idle at tt under the fault ends at 7,744 uA.
+       that row from met to missed: idle at tt under the fault ends at 7,836 uA.
    * - R2
      - An NMOS follower put HOLD at VAG + Vgs with body effect, above the pump's compliance at ss_cold.
      - fatal
      - PMOS follower with its n-well at its source and a matched replica for the preset, so HOLD = VAG - abs(Vgs).
      - hold_v in idle; runs started at each end of HOLD's range.
      - Closed. hold_v 0.897, 0.854, 0.700 and 0.970 V (tt, ss_hot, ss_cold, ff_cold). Reach from HOLD 0.3 V above and below its preset:
-       at tt 132.18 us, final Iq 199.36 and 202.22 uA; at ss_hot the run
-       stops at 93.35 us (D1, listed).
+       at tt 126.23 us, final Iq 199.15 and 202.89 uA; at ss_hot 167.46 us, final Iq 201.94 and 202.70 uA.
    * - R3
      - Two d_cosim instances of one library share the shim's output table, so half B lost its pulses.
      - fatal
      - One instance, gleq_pd_pair, serves both halves.
      - Idle run with the halves' offsets forced apart.
      - Closed. The reach bench starts the halves at opposite ends of HOLD's range in the one instance, then the
-       other way round; each converges on its own (199.36 and 202.22 uA final at tt). Every mismatch sample's halves settle
+       other way round; each converges on its own (199.15 and 202.89 uA final at tt). Every mismatch sample's halves settle
        apart from each other (iq_mc below).
    * - R4
      - .op left the hold capacitor floating, so the pm bench measured at the wrong Iq.
@@ -55,20 +54,20 @@ First review
      - iq_op_ua within 5% of idle's iq_ua.
      - Closed. The pm bench is now an AC run of one half with the detector's outputs held, HOLD set by a secant
        search for 200 uA (doc/failures.md, "Phase margin in the time domain cost 18 minutes a run"): iq_op_ua
-       199.76 to 200.00 uA over the four corners, against idle's 199.93 to 202.77 uA.
+       199.76 to 200.00 uA over the four corners, against idle's 200.16 to 202.87 uA.
    * - R5
      - The offset-driven load current makes a dead band of +/-6% in which a mixed decision holds.
      - major
      - Stage1 offset halved (pair >= 200 um2); iq_ua is the mean of the PMOS and NMOS currents.
      - iq_mc and offset_mc rows.
-     - Closed on transistors: iq_mc 186.01 to 212.51 uA (28 samples; samples 12 and 13 stop, listed), offset_mc -3.22 to 5.69 mV over the 28 samples at tt that ran. The model
+     - Closed on transistors: iq_mc 187.19 to 213.38 uA, offset_mc -3.22 to 5.69 mV over the 30 samples at tt. The model
        gives a differential offset of 5.14 mV at 3 sigma at tt from the device areas (doc/model.md).
    * - R6
      - No working range for both phase margin and loop gain.
      - major
      - Unity-gain 1.2 to 1.5 MHz, V1 pole >= 10x, gm_o/C_L >= 5x, loop gain >= 42 dB at 10 kHz.
      - pm row with both loads; ugf_mhz.
-     - Closed. pm 63.03 (tt), 59.33 (ss_hot), 75.63 (ss_cold) and 64.56 deg (ff_cold) (250 ohm, the differential-mode share of the load) and 75.87, 73.32, 88.50 and 75.81 deg (no load, the
+     - Closed. pm 63.03 (tt), 59.33 (ss_hot), 75.63 (ss_cold) and 64.56 deg (ff_cold) (250 ohm, the differential-mode share of the load) and 75.87, 73.32, 86.97 and 75.81 deg (no load, the
        common mode); worst 59.33 deg at ss_hot with the load. ugf_mhz 0.61 to 1.75 MHz. Gain margin 16.96 dB or more everywhere (row
        gain_margin, bench loop).
    * - R7
@@ -84,7 +83,7 @@ First review
      - major
      - Fine step 0.5 mV, decisions >= 1.5 us after a pulse, steps that halve at reversals, EA gain 40 to 46 dB.
      - settle row and iq_ripple_pct.
-     - Closed on transistors: settle 17.19, 18.61, 26.29 and 16.68 us (tt, ss_hot, ss_cold, ff_cold), ripple 0.00% at every corner. The
+     - Closed on transistors: settle 17.22, 18.63, 26.31 and 16.73 us (tt, ss_hot, ss_cold, ff_cold), ripple 0.00% at every corner. The
        detector's 100 ns output delay in the benches shortens the time from a pulse's end to the next decision
        by 100 ns. The model's 1,000 power-ups at tt (`make model-records`): none failed, time to within 5% after reset 26.0 us median and 98.0 us at most, final Iq 185.8 to 216.8 uA.
    * - R9
@@ -92,7 +91,7 @@ First review
      - major
      - PMOS pair >= 200 um2 a device, NMOS load >= 200 um2 at gm/ID <= 8.
      - offset_mc row.
-     - Closed: offset_mc -3.22 to 5.69 mV (28 samples).
+     - Closed: offset_mc -3.22 to 5.69 mV (30 samples).
    * - R10
      - Output devices sized at ss_cold flat-top near 1.1 V at ss_hot.
      - major
@@ -141,8 +140,8 @@ Second review
      - A lead zero in the attenuator (a capacitor across its upper resistor) placed near that pole, and a low-gain
        stage B, which shortens the pole itself.
      - Reach rows; settle row.
-     - Closed: reach at tt 132.18 us, final Iq 199.36 and 202.22 uA; at ss_hot the run
-       stops at 93.35 us (D1, listed). The attenuator is now rppd (D2) with a 2.83 pF lead capacitor (1.8 us).
+     - Closed: reach at tt 126.23 us, final Iq 199.15 and 202.89 uA; at ss_hot 167.46 us, final Iq 201.94 and
+       202.70 uA. The attenuator is now rppd (D2) with a 2.83 pF lead capacitor (1.8 us).
    * - S2
      - Acquisition can land in the mixed band with the fast step still armed; a later droop then fires an 8 mV
        step and Iq jumps to about 275 uA.
@@ -181,15 +180,17 @@ Review of the first landing
      - fatal
      - Find the cause and mend it there; judge by the count of stops over all corners and samples.
      - The whole run with zero stops.
-     - Open, listed. The whole run's count: 3 of 45 co-simulated runs stop (mismatch samples 12 and 13,
-       reach at ss_hot), against 11 of about 50 before. Causes and runs in doc/failures.md ("Runs stopped with 'timestep too small' in
-       co-simulation"): the comparators' switched hysteresis (taken out of gleq_core) and the co-simulated
-       detector's output handling (a digital clock, the detector's output delay above the largest step, output
-       edges of 5 ns). The last part is a bench setting, not a proof: any change moves the stops (with xtrtol 3 it was
-       sample 30 alone). Rerun alone with every node saved, a stopping run fails Newton's iteration at every step
-       length down to 5e-19 s, at ordinary events (four level shifters switching at once, a comparator turning
-       over slowly); a 1e-12 S shunt at every node and slower level-shifter edges each left 6 to 9% of the idle runs
-       stopping.
+     - Closed: the whole run of a91df86 has no stop in its 45 co-simulated bench runs (idle at 4 corners and 30
+       samples, thd and settle at 4 corners, reach at 2, settle_late), nor in the model's THD run or fault 1's idle
+       run, against 3 of 45 on 45b07ef and 11 of about 50 on the first landing. The cause, found with an OSDI wrapper of the kit's PSP library
+       (tools/osdi_probe.c) on the stopping decks: a step that spans a shifter's or a comparator's switching sends
+       the Newton iterates to hundreds, then thousands of volts, since PSP through OSDI limits no iteration's
+       voltage step; the first NaN comes from a MOS evaluated at about 1e4 V, and ngspice retries every shorter
+       step from that NaN iterate, so the run stops. Fix: steps of 10 ns at most in the co-simulated benches and
+       buffered shifter outputs in place of the cross-coupled NOR pair (break-before-make 0.73 ns or more, row
+       bbm_gap). Counted with the probe on idle decks at tt: 182 attempts with iterates beyond 20 V (28 beyond 100
+       V) in 7 runs before, 1 (380 V, recovered) in 4 runs after. The cost is CI's time (ci_time, listed). Runs
+       and attempts in doc/failures.md ("Runs stopped with 'timestep too small' in co-simulation").
    * - D2
      - The attenuator of gleq_buf was rhigh; the specification names rppd.
      - major
@@ -209,14 +210,14 @@ Review of the first landing
      - major
      - D1's fix, then the thd row at ss_cold.
      - thd row at ss_cold.
-     - Closed: thd at ss_cold -81.84 dBc, gain 1.42130.
+     - Closed: thd at ss_cold -81.83 dBc, gain 1.42130.
    * - D5
      - The open-loop Iq spread over four decades across the mismatch samples; one sample rang at 1.5 uA.
      - major
      - R12's runs as project rows, every sample converging from its own preset.
      - pm_range at tt and ss_hot; iq_mc on all 30 samples.
-     - Closed for the samples: with the minimum-current clamps the open-loop Iq spans 89.91 to 5,937.5 uA (taken at 8 to
-       10 us, before the start-up has settled), and every sample converges (iq_mc 186.01 to 212.51 uA (28 samples; samples 12 and 13 stop, listed)). pm_range: see R12.
+     - Closed for the samples: with the minimum-current clamps the open-loop Iq spans 89.91 to 5,938.4 uA (taken at 8 to
+       10 us, before the start-up has settled), and every sample converges (iq_mc 187.19 to 213.38 uA over the 30). pm_range: see R12.
 
 Review of the plan for the corners, the core, the model and the logic
 ---------------------------------------------------------------------
@@ -245,13 +246,12 @@ Review of the plan for the corners, the core, the model and the logic
      - Per-bench CPU-minutes measured and budgeted (main phase <= 160 CPU-minutes, tail <= 5 minutes); runs cut at
        their cause; faults aimed at rows held at tt alone.
      - .ci/run's printed wall time; the README's budget table.
-     - Open: missed in the final run. With the model, logic and flow benches and faults 2 and 4 added, the main
-       phase took 195.3 CPU-minutes (28.1 minutes of wall time on 8 cores) and the tail 4.7 minutes; .ci/run
-       printed 33 min 59 s on a clean clone (gleq.toml SIGNOFF OPEN, gleq_core.toml SIGNOFF PASS beside it). The
-       same benches printed 29 min 56 s earlier that day (ff8f422), with 102.5 CPU-minutes for the idle runs that
-       took 120.7 in the final run. Faults aim at rows held at tt alone (iq_tt, pm_tt, logic) and run side by side.
-       The reach run at tt starts last, since runs are dispatched in row order, and ends the main phase. The
-       README's budget table has each bench.
+     - Open: missed in the final run, listed as ci_time. The main phase took 275.9 CPU-minutes (39.0 minutes of
+       wall time on 8 cores) and the tail 5.7 minutes; .ci/run printed 45 min 30 s on a clean clone of a91df86
+       (gleq.toml SIGNOFF OPEN, gleq_core.toml SIGNOFF PASS beside it). The 10 ns steps that ended the stops (D1)
+       cost it: with 50 ns steps (45b07ef) the main phase took 195.3 CPU-minutes and .ci/run 33 min 59 s. Faults
+       aim at rows held at tt alone (iq_tt, pm_tt, logic) and run side by side. The reach run at tt starts late,
+       since runs are dispatched in row order, and ends the main phase. The README's budget table has each bench.
    * - P3
      - The model's THD would miss the transistors by about 27 dB; the THD residue sat at reltol 1e-4.
      - major
@@ -315,7 +315,8 @@ No reviewer has read these yet; each is written up in doc/failures.md.
 Crossings
 ---------
 
-Each crossing was run once, outside CI, on the tree of this milestone (xtrtol 7). signoff's ``--at`` sets temperature and
+Each crossing was run once, outside CI, on the tree of this milestone (xtrtol 7); the two of ``make crossings`` were
+run again on a91df86. signoff's ``--at`` sets temperature and
 supply at a corner; the mixed process and passive corners, which the sign-off corners can't combine, run as the
 project's own deck on the kit's corner libraries (``make crossings``; schematic core, figures in
 build/crossings/).
@@ -335,11 +336,13 @@ build/crossings/).
      - met: iq 201.61 uA
    * - ss, 105 C, 3.135 V, bcs passives
      - ``make crossings`` (ss_bcs_105_3.135_1.08)
-     - met: iq 199.35 uA, hold_v 0.853 V
+     - met: iq 199.57 uA, hold_v 0.853 V (rerun on a91df86, 10 ns steps and buffered shifter outputs; 199.35 uA
+       before)
    * - ff, -40 C, 3.465 V, wcs passives
      - ``make crossings`` (ff_wcs_-40_3.465_1.32)
-     - the run stops at 29.36 us ("timestep too small; cause unrecorded"); listed as crossing_ff_wcs. With
-       xtrtol 3 and 1 ns detector edges it had run through (201.43 uA)
+     - met: iq 201.91 uA, hold_v 0.970 V, power 2.478 mW (rerun on a91df86). On the tree before, with 50 ns
+       steps and the cross-coupled NOR outputs, the run stopped at 29.36 us ("timestep too small; cause
+       unrecorded"); with xtrtol 3 and 1 ns detector edges it had run through (201.43 uA)
    * - settle_late at ff_cold (VDD 3.465 V, VDDD 1.32 V, 20 us late)
      - ``signoff sim signoff/gleq.toml settle_late --corner ff_cold --samples 0``
      - met: 36.69 us, HOLD within 0.00002 mV of its preset until reset ends, final Iq 200.36 uA. With xtrtol 3

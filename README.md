@@ -39,37 +39,37 @@ The comparators end on VDDD, so there is no down-shifter (gleq_lsd).
 
 Every transistor figure comes from a bench in benches/ through `signoff`, with the extracted gleq_core in both
 halves and the other blocks from their schematics (cells/*.spice), on IHP SG13G2 models: one whole run of
-`signoff run signoff/gleq.toml` as .ci/run calls it on a clean clone (its items in build/signoff/gleq/), and
+`signoff run signoff/gleq.toml` as .ci/run calls it on a clean clone of a91df86 (its items in build/signoff/gleq/), and
 `signoff run signoff/gleq_core.toml` for the core. signoff's own tables (spec/table.md, values.csv) label the
 rows of gleq.toml "on the schematic", since every block but the core is simulated from its schematic; the core in
 those runs is its extracted netlist.
 
 | figure (limit) | tt | ss_hot | ss_cold | ff_cold | bench |
 |---|---|---|---|---|---|
-| iq, Iq of each output stage (160 to 240 uA) | 199.93 | 202.49 | 202.77 | 200.39 | idle |
-| open-loop Iq at the preset, 8 to 10 us (printed only) | 250.5 | 305.2 | 245.5 | 225.3 | idle |
+| iq, Iq of each output stage (160 to 240 uA) | 200.16 | 202.53 | 202.87 | 200.92 | idle |
+| open-loop Iq at the preset, 8 to 10 us (printed only) | 250.5 | 305.7 | 245.9 | 225.4 | idle |
 | hold_v, each half's settled HOLD (V) | 0.897 | 0.854 | 0.700 | 0.970 | idle |
-| power (at most 6 mW, at tt) | 2.338 | 2.235 | 2.237 | 2.467 | idle |
-| thd, 10 kHz, 3 Vpp differential (at most -60 dBc; stretch -70 at tt) | -78.38 | -72.75 | -81.84 | -83.11 | thd |
+| power (at most 6 mW, at tt) | 2.339 | 2.235 | 2.238 | 2.471 | idle |
+| thd, 10 kHz, 3 Vpp differential (at most -60 dBc; stretch -70 at tt) | -78.38 | -72.75 | -81.83 | -83.11 | thd |
 | gain (1.3916 to 1.4484; gain_tt 1.4058 to 1.4342) | 1.42123 | 1.42127 | 1.42130 | 1.42118 | thd |
-| settle, Iq within 5% after the supply ramp (at most 200 us); ripple | 17.19; 0.00% | 18.61; 0.00% | 26.29; 0.00% | 16.68; 0.00% | settle |
+| settle, Iq within 5% after the supply ramp (at most 200 us); ripple | 17.22; 0.00% | 18.63; 0.00% | 26.31; 0.00% | 16.73; 0.00% | settle |
 | pm with 250 ohm, the differential-mode share of the load (at least 55 deg) | 63.03 | 59.33 | 75.63 | 64.56 | pm |
-| pm without load, the common mode (deg) | 75.87 | 73.32 | 88.50 | 75.81 | pm |
-| ugf_mhz with the load; without | 0.90; 1.23 | 0.61; 0.85 | 1.12; 1.55 | 1.28; 1.75 | pm |
+| pm without load, the common mode (deg) | 75.87 | 73.32 | 86.97 | 75.81 | pm |
+| ugf_mhz with the load; without | 0.90; 1.23 | 0.61; 0.85 | 1.12; 1.54 | 1.28; 1.75 | pm |
 | gain_margin over HOLD's range and both loads (at least 10 dB) | 24.39 | 26.62 | 17.39 | 16.96 | loop |
-| reach from HOLD 0.3 V off (at most 200 us); final Iq (uA) | 132.18; 199.36, 202.22 | run stops at 93.35 us (listed) | not asked | not asked | reach |
+| reach from HOLD 0.3 V off (at most 200 us); final Iq (uA) | 126.23; 199.15, 202.89 | 167.46; 201.94, 202.70 | not asked | not asked | reach |
+| bbm_gap, a shifter's break-before-make, the smaller edge (at least 0.3 ns) | 1.10 | 1.75 | 1.21 | 0.73 | lsu |
 | pm_range, low end and 10 Iq, with and without load (at least 55 deg) | 67.38 to 96.77 | 54.07 to 98.48 (missed, listed) | not asked | not asked | pm_range |
 | peak current at 0.8 V headroom (at least 3.3 mA) | not asked | 17.76 to 28.77 mA | 19.31 to 58.59 mA | not asked | peak |
 | VCORR less VAG at the preset (+/-2 mV) | -0.013 | -0.026 | 0.008 | -0.006 | buf |
 | attenuation k_inverse (20 to 40) | 31.41 | 31.47 | 31.06 | 31.35 | buf |
-| model_thd, the model's THD less the transistors' at 10 kHz, 3 Vpp (-3 to 3 dB, at tt) | -1.11 (model -79.49, transistors -78.38 dBc) | -1.41 | -1.09 | -0.96 | model |
+| model_thd, the model's THD less the transistors' at 10 kHz, 3 Vpp (-3 to 3 dB, at tt) | -1.11 (model -79.49, transistors -78.38 dBc) | -1.41 | -1.10 | -0.96 | model |
 
 The model_thd figures at ss_hot, ss_cold and ff_cold come from `signoff sim signoff/gleq.toml model --corner C`
-(the runs of `make model-records`), not from the whole run, which holds that row at tt alone.
+on a91df86 (the runs of `make model-records`), not from the whole run, which holds that row at tt alone.
 
-Mismatch, 30 fixed-seed samples at tt (idle): samples 12 and 13 stop ("timestep too small", listed); the 28 that
-ran give Iq 186.01 to 212.51 uA (iq_mc, 160 to 240), offset -3.22 to 5.69 mV (offset_mc, +/-20 mV) and an open-loop Iq from
-89.9 uA to 5.94 mA, which the minimum-current clamps keep from falling further. Noise of the rppd attenuator at
+Mismatch, 30 fixed-seed samples at tt (idle), every one run through: Iq 187.19 to 213.38 uA (iq_mc, 160 to 240),
+offset -3.22 to 5.69 mV (offset_mc, +/-20 mV) and an open-loop Iq from 89.9 uA to 5.94 mA, which the minimum-current clamps keep from falling further. Noise of the rppd attenuator at
 VCORR, 10 kHz, tt: 18.79 nV/rtHz, of which the resistors give 18.66 and the follower 1.33 (buf). settle_late
 (VDDD ramped 20 us after VDD, ss_cold, VDD 3.465 V, VDDD 1.08 V): 8.11 us, HOLD within 0.011 mV of its preset
 until reset ends, final Iq 201.40 uA.
@@ -87,7 +87,7 @@ the extra rules, which the kit marks as unverified, are left out). Synthesis giv
 160 um square die.
 
 Planted faults, each a patch applied to a copy by the faults check: fault 1 (UP and DN swapped at the charge
-pump) takes iq_tt to 7,744 uA; fault 2 (Cc1 drawn at a quarter of its area) takes pm_tt to 29.71 deg; fault 4 (the
+pump) takes iq_tt to 7,836 uA; fault 2 (Cc1 drawn at a quarter of its area) takes pm_tt to 29.71 deg; fault 4 (the
 decision decode inverted in gleq_pd) takes logic to 53,810 failed checks; fault 3 (a sense device drawn with two
 fingers) fails LVS in gleq_core.toml.
 
@@ -100,58 +100,57 @@ thd_spectrum_tt.png) are drawn by `make plots` from the folders of the whole run
 
 ### CI's budget
 
-CPU-minutes of each bench in the final whole run (.ci/run on a clean clone of 45b07ef): the sum over its
+CPU-minutes of each bench in the final whole run (.ci/run on a clean clone of a91df86): the sum over its
 corners and samples of each run's time from its folder's files, 8 runs at once on 8 cores, so the times of a
 loaded machine. The budget is 160 CPU-minutes for the main phase and 5 minutes of wall time for the tail after
 it.
 
 | bench | runs | CPU-minutes | longest run (min) |
 |---|---|---|---|
-| idle (4 corners and 30 samples) | 34 | 120.7 | 8.2 |
-| thd | 4 | 19.6 | 5.6 |
-| reach (the ss_hot run stops at 93 us) | 2 | 12.9 | 8.5 |
-| loop | 4 | 10.4 | 4.3 |
-| settle | 4 | 9.5 | 3.0 |
-| pm | 4 | 8.0 | 2.8 |
-| model (block runs beside one transistor THD run) | 1 | 4.1 | 4.1 |
-| flow (OpenROAD on up to 2 threads, then the kit's DRC) | 1 | 4.0 | 4.0 |
-| pm_range | 2 | 3.5 | 1.8 |
-| settle_late | 1 | 1.8 | 1.8 |
-| logic, peak, buf | 7 | 0.6 | 0.4 |
-| main phase | 64 | 195.3 | 28.1 minutes of wall time |
-| tail: the faults check (three faults side by side; fault 1's idle run at tt, 4.7 min) | | | 4.7 minutes of wall time |
+| idle (4 corners and 30 samples) | 34 | 180.4 | 9.2 |
+| thd | 4 | 23.5 | 6.6 |
+| settle | 4 | 21.7 | 5.7 |
+| reach | 2 | 20.3 | 10.7 |
+| loop | 4 | 6.9 | 2.8 |
+| model (block runs beside one transistor THD run) | 1 | 5.8 | 5.8 |
+| settle_late | 1 | 5.7 | 5.7 |
+| pm | 4 | 5.2 | 2.1 |
+| flow (OpenROAD on up to 2 threads, then the kit's DRC) | 1 | 3.1 | 3.1 |
+| pm_range | 2 | 2.6 | 1.3 |
+| logic, lsu, peak, buf | 11 | 0.7 | 0.3 |
+| main phase | 68 | 275.9 | 39.0 minutes of wall time |
+| tail: the faults check (three faults side by side; fault 1's idle run at tt, 5.7 min) | | | 5.7 minutes of wall time |
 
-.ci/run printed 33 min 59 s, with gleq.toml SIGNOFF OPEN and gleq_core.toml SIGNOFF PASS (which ran beside it, in
-56 s of checks). Both CI aims are missed in that run: 30 minutes of wall time and 160 CPU-minutes. The
-same benches took less on the same machine earlier the same day: the run of ff8f422 printed 29 min 56 s, with
-102.5 CPU-minutes for the idle runs that took 120.7 here (the decks are the same). Two effects set the main
-phase. signoff dispatches runs in the order of the rows, locked rows first, so the reach run at tt (6.7 to 8.5
-minutes) starts last and ends the phase. The mismatch samples take 2 to 4 times the time points of the corner
-runs (12,328 against 3,487 at tt), because the limit cycle's pump pulses each need fine steps. The cuts made:
-a digital clock in place of a sine on an analog node (steps of 50 ns instead of 35 ns), phase margins by AC instead
-of tones, 120 us idle runs, a 60 us idle part in thd, one reach run at each corner, xtrtol 7, faults aimed at
-rows held at tt alone and run side by side, the configurations run side by side, and the sizing tables built beside
-the tests. Shorter idle runs do not serve: with 100 us runs (window 80 to 100 us) mismatch sample 7 was still
-acquiring and read 362.5 uA. Any change that alters a co-simulated run's time points moves the stops.
+.ci/run printed 45 min 30 s, with gleq.toml SIGNOFF OPEN and gleq_core.toml SIGNOFF PASS (which ran beside it).
+Both CI aims are missed: 30 minutes of wall time and 160 CPU-minutes. The co-simulated benches take steps of 10
+ns at most, which ended the runs that stopped (doc/failures.md) and costs their time: the run before it, of
+45b07ef with 50 ns, printed 33 min 59 s with a main phase of 195.3 CPU-minutes (idle 120.7, thd 19.6, reach
+12.9, settle 9.5, settle_late 1.8). A settled run takes the most extra time (settle at tt: 102 s on 5a29fd2 with
+50 ns, 312 s here; idle at tt 116 s and 206 s); a mismatch sample whose pump works to the end, the least (sample
+7: 509 s and 484 s). signoff dispatches runs in the order of the rows,
+locked rows first, so the reach run at tt (10.7 minutes) starts late and ends the main phase. The cuts made
+before: a digital clock in place of a sine on an analog node, phase margins by AC instead of tones, 120 us idle
+runs, a 60 us idle part in thd, one reach run at each corner, xtrtol 7, faults aimed at rows held at tt alone and
+run side by side, the configurations run side by side, and the sizing tables built beside the tests. Shorter
+idle runs do not serve: with 100 us runs (window 80 to 100 us) mismatch sample 7 was still acquiring and read
+362.5 uA.
 
 ## Known problems
 
-- Three co-simulated runs of the whole set stop with "timestep too small": mismatch samples 12 and 13 at tt
-  and reach at ss_hot, so iq_mc, offset_mc, reach and reach_iq lack those figures (signoff/pending). In a stopping
-  run Newton's iteration fails at every step length down to ngspice's minimum, at ordinary events; every change
-  to a deck or circuit reshuffles which runs stop, at 6 to 9% of the idle runs. doc/failures.md has the runs and
-  the attempts.
 - The main loop's phase margin falls under 55 deg where the error amplifiers' minimum-current clamps carry the
   output stage: 54.07 deg at ss_hot without the load at HOLD 0.3 V below its preset (pm_range, listed), and
   45.18 to 65.75 deg where the clamps take over (loop bench, listed as pm_clamp_edge); the gain margin is
   16.96 dB or more everywhere.
 - At ss_cold the AC benches' operating points come from ngspice's transient fallback (signoff notes it).
-- The crossing of ff transistors with wcs passives (-40 C, 3.465 V), an own deck outside CI, stops at 29.36 us.
 - The model puts THD above -60 dBc from about 54 kHz at tt and 34 kHz at ss_hot (doc/model.md); the
   specification's limit is at 10 kHz.
 - EN and ACQ enter the phase detector without a synchroniser and must change only while RST_N is low.
-- CI's wall time and CPU budget are missed in the final run: 33 min 59 s and 195.3 CPU-minutes against 30
-  minutes and 160 (the budget table above); the same benches took 29 min 56 s earlier the same day.
+- CI's wall time and CPU budget are missed in the final run: 45 min 30 s and 275.9 CPU-minutes against 30
+  minutes and 160 (the budget table above), the cost of the 10 ns steps that keep every co-simulated run from
+  stopping. On a machine with 2 cores the whole run would take more than CI's 120 minutes.
+- A comparator's turnover can still send the solver's iterates away inside one 10 ns step: the probe saw one such
+  attempt (380 V, cut back and recovered) in the idle runs of mismatch samples 15 to 18, and none at a
+  comparator in samples 1 to 7 with 10 ns steps and the earlier shifters (doc/failures.md). The whole run has no stop; the margin is not proven.
 
 ## Set-up and use
 
@@ -187,7 +186,7 @@ line is signed off; SIGNOFF OPEN means that everything that failed stands in sig
 | path | what |
 |---|---|
 | cells/ | one block a file (gleq_bias, gleq_stage1, gleq_ea_p, gleq_ea_n, gleq_core, gleq_cp, gleq_buf, gleq_lsu) and the levels gleq_half, gleq |
-| benches/ | ngspice decks: idle, settle, thd, reach, settle_late (co-simulated, through driver.inc); pm, pm_range, loop (AC on one half, through half_ac.inc); buf, peak, core (blocks); logic/ (the phase detector's Verilator bench with its reference model and rule checker, its Icarus reset test, and run.sh) |
+| benches/ | ngspice decks: idle, settle, thd, reach, settle_late (co-simulated, through driver.inc); pm, pm_range, loop (AC on one half, through half_ac.inc); buf, peak, lsu, core (blocks); logic/ (the phase detector's Verilator bench with its reference model and rule checker, its Icarus reset test, and run.sh) |
 | rtl/ | gleq_pd.sv (one half's phase detector) and gleq_pd_pair.sv (both halves, one vector, for d_cosim and the flow) |
 | flow/ | the OpenROAD flow of gleq_pd_pair: config.mk, constraint.sdc, its Tcl hooks, and run.sh, which runs it and the kit's DRC |
 | layout/ | gleq_core.py draws the core from the kit's PCells (`make layout`); plot.py renders a GDS to PNG |
@@ -195,6 +194,7 @@ line is signed off; SIGNOFF OPEN means that everything that failed stands in sig
 | gleq/sizing/ | gm/ID and inverter-delay sweeps through ngspice (`make tables`), and the look-up used when sizing |
 | gleq/measure/ | THD and settling from what the decks write |
 | gleq/plots/ | the THD spectrum and the datasheet's transistor curves |
+| tools/ | osdi_probe.c, a wrapper of the kit's PSP library that logs runaway solver iterates (`make probe`), and probe_report.py, which sums its logs by block; a diagnostic, used for doc/failures.md, that no check depends on |
 | signoff/ | gleq.toml and gleq_core.toml (configurations), their .limits.toml (locked rows), pending (what is open) |
 | doc/ | datasheet.md, model.md, gleq_core.md (the drawn core), design_review.rst (the review's findings, each with its run and status), failures.md (each design failure: symptom, cause, fix), the plots and the model's records |
 | tests/ | pytest of the measurements and the model; cases/ (inputs the project wrote), faults/ (planted faults, patches that `signoff run` applies to a copy) |
@@ -204,6 +204,10 @@ line is signed off; SIGNOFF OPEN means that everything that failed stands in sig
 - The benches' 2 MHz clock is a digital source (d_osc) that feeds the co-simulated detector alone: a clock on an
   analog node held every time step to about 35 ns, and the detector's output delay (100 ns) must exceed the
   largest time step, or d_cosim cuts steps back until ngspice stops (doc/failures.md).
+- The co-simulated benches take steps of 10 ns at most. The kit's PSP devices reach ngspice through OSDI without
+  limiting a Newton iteration's voltage steps, and ngspice retries a failed step from the last iterate: a step
+  that spanned a comparator's or a shifter's switching sent the iterates to thousands of volts and then NaN, and
+  the run stopped (doc/failures.md). The cap costs CPU time (the budget above).
 - Phase margins come from AC runs of one half (benches/half_ac.inc) with the detector's outputs held and HOLD set
   by a search for the wanted Iq. The whole driver's operating point does not converge in .op, since Iq depends
   exponentially on HOLD through the co-simulated loop; one half without the detector converges (at ss_cold

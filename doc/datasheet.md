@@ -64,29 +64,29 @@ corners (tt: 3.3 V, 27 C; ss_hot: ss, 3.135 V, 105 C; ss_cold: ss, 3.135 V, -40 
 -40 C; passives wcs at ss and bcs at ff) or, where stated, over 30 mismatch samples at tt. The level says whether
 a figure comes from the model, the schematic or the extracted core (gleq_core drawn and extracted in both
 halves, every other block from its schematic). Transistor figures come from one run of `signoff run
-signoff/gleq.toml` (.ci/run on a clean clone of 45b07ef; benches named in the last column); the model's at tt
+signoff/gleq.toml` (.ci/run on a clean clone of a91df86; benches named in the last column); the model's at tt
 from its bench in the same run.
 
 | parameter | conditions | min | typ (tt) | max | unit | level | bench |
 |---|---|---|---|---|---|---|---|
-| Iq, quiescent current of each output stage | loop settled, 90 to 110 us after reset | 199.9 | 199.9 | 202.8 | uA | extracted | idle |
-| Iq over mismatch | 30 samples at tt | 186.0 | | 212.5 | uA | extracted | idle (28 samples ran) |
-| Iq, open loop at the preset | reset held, 8 to 10 us | 225.3 | 250.5 | 305.2 | uA | extracted | idle |
-| Iq, open loop over mismatch | 30 samples at tt | 89.9 | | 5,940 | uA | extracted | idle (28 samples ran) |
+| Iq, quiescent current of each output stage | loop settled, 90 to 110 us after reset | 200.2 | 200.2 | 202.9 | uA | extracted | idle |
+| Iq over mismatch | 30 samples at tt | 187.2 | | 213.4 | uA | extracted | idle |
+| Iq, open loop at the preset | reset held, 8 to 10 us | 225.4 | 250.5 | 305.7 | uA | extracted | idle |
+| Iq, open loop over mismatch | 30 samples at tt | 89.9 | | 5,940 | uA | extracted | idle |
 | THD | 10 kHz, 3 Vpp differential | -83.1 | -78.4 | -72.8 | dBc | extracted | thd |
 | THD | 10 kHz, 3 Vpp differential | -84.1 | -79.5 | -74.2 | dBc | model | model |
 | THD | 60 kHz, 3 Vpp differential | -63.4 | -58.4 | -52.3 | dBc | model | model records |
 | Gain, OUTP - OUTN over INP - INN | 10 kHz, 3 Vpp | 1.4212 | 1.4212 | 1.4213 | V/V | extracted | thd |
 | Phase margin, each half | 250 ohm to the bridge's midpoint (differential mode) | 59.3 | 63.0 | 75.6 | deg | extracted | pm |
-| Phase margin, each half | no resistive load (common mode) | 73.3 | 75.9 | 88.5 | deg | extracted | pm |
+| Phase margin, each half | no resistive load (common mode) | 73.3 | 75.9 | 87.0 | deg | extracted | pm |
 | Unity-gain frequency of the main loop | 250 ohm; no load | 0.61; 0.85 | 0.90; 1.23 | 1.28; 1.75 | MHz | extracted | pm |
 | Loop gain at 10 kHz | 250 ohm | 39.2 | 42.1 | 44.9 | dB | model | model |
 | Gain margin | HOLD at its preset, 0.06 V below and 0.3 V either side; both loads | 17.0 | 24.4 | | dB | extracted | loop |
 | Phase margin, Iq held low and at 10 Iq | HOLD 0.3 V below its preset (Iq 92.6 to 94.9 uA), and 2 mA; both loads; tt and ss_hot | 54.1 | 67.4 | 98.5 | deg | extracted | pm_range |
 | Settling of Iq to within 5% | after the supply ramp, reset released at 12 us | 16.7 | 17.2 | 26.3 | us | extracted | settle |
-| Settling of Iq to within 5% | HOLD started 0.3 V above or below its preset, tt | | 132.2 | | us | extracted | reach |
+| Settling of Iq to within 5% | HOLD started 0.3 V above or below its preset, tt and ss_hot | | 126.2 | 167.5 | us | extracted | reach |
 | Settling of Iq to within 5% | VDDD 20 us after VDD, ss_cold, 3.465 V | | 8.1 | | us | extracted | settle_late |
-| Differential output offset | 30 samples at tt, untrimmed | -3.2 | | 5.7 | mV | extracted | idle (28 samples ran) |
+| Differential output offset | 30 samples at tt, untrimmed | -3.2 | | 5.7 | mV | extracted | idle |
 | Differential output offset, 3 sigma | from device areas | 5.0 | 5.1 | 5.2 | mV | model | model |
 | Supply power, quiescent | load current excluded, IREF included | 2.24 | 2.34 | 2.47 | mW | extracted | idle |
 | Output current | output 0.8 V from its rail, gates at the amplifiers' ends; ss_hot and ss_cold | 17.8 | | 58.6 | mA | extracted | peak |
@@ -190,15 +190,8 @@ Layout of gleq_core (doc/gleq_core.md) and the routed gleq_pd_pair (flow/run.sh)
 
 These are open in signoff/pending, with their best figures; doc/failures.md records the attempts.
 
-- Two of the 30 mismatch samples (12 and 13) and the reach run at ss_hot stop in ngspice with "timestep too
-  small", so Iq and offset over mismatch have 28 samples and the reach time has no figure at ss_hot. The 28
-  samples give 186.0 to 212.5 uA and -3.2 to 5.7 mV, inside 160 to 240 uA and +/-20 mV. The stops come from
-  ngspice's Newton iteration, which fails at ordinary circuit events at every step length; about 6 to 9% of the
-  idle runs stop under every bench variant tried.
 - Where the error amplifiers' minimum-current clamps carry the output stage, the main loop's phase margin falls
   below the 55 deg asked at the target Iq: 54.1 deg at ss_hot without resistive load with HOLD 0.3 V below its
   preset (pm_range), and 45.2 to 65.8 deg where the clamps just take over (HOLD 0.06 V below its preset, loop
   bench). The gain margin stays at 17.0 dB or more. In normal operation Iq sits within 3% of 200 uA, where the
   margin is 59.3 deg or more.
-- The crossing of ff transistors with wcs passives at -40 C and 3.465 V stops in ngspice at 29.4 us, so it has no
-  figure.

@@ -129,7 +129,7 @@ Each entry is a failure met while designing GLEQ: what was seen, why, and what w
   shifts every detector output by a fifth of a clock period, the same for every output, and shortens the time from a
   pulse's end to the next decision by 100 ns; the slower edges lengthen the shifters' overlap, the harsher case. The
   per-bench trtol of 1 in the pm deck is gone.
-- Count after the fix, and what is left: with 1 ns edges, 1 of the 34 idle runs stopped (sample 22 at 16.85 us);
+- Count after those fixes, and what was left: with 1 ns edges, 1 of the 34 idle runs stopped (sample 22 at 16.85 us);
   with 5 ns, of the 34 idle, 4 thd and 4 settle runs only sample 30 stopped (16.35 us), again on a detector output
   event (`signoff sim signoff/gleq.toml idle thd settle reach settle_late -j 7`, each time). With xtrtol 7 in place
   of 3, taken for CI's budget, the whole run of .ci/run stopped 3 of its 45 co-simulated runs: samples 12 (29.6624
@@ -163,30 +163,38 @@ Each entry is a failure met while designing GLEQ: what was seen, why, and what w
     SPICE's own MOS models predict from their saved states and limit each iteration's voltage step. PSP has no
     such limiting. A NaN iterate gives NaN at every step length, so the run stops; the report "cause unrecorded"
     is XSPICE's input check of the bridges, which meets the NaN first.
-  - Counted with the probe on idle decks of mismatch samples 1 to 7 at tt (ngspice alone, the extracted core
-    and the schematics of that run): 182 attempts with iterates beyond 20 V in 7 runs, 28 of them beyond 100 V,
-    none of these runs stopping. Each such attempt risks a NaN; about one in 55 beyond 100 V ended in one over
-    the whole run's rate. They sit where a step spans a fast edge: 137 within 7 ns of a detector output event
+  - Counted with the probe on idle decks of mismatch samples 1 to 7 at tt (ngspice alone, on the deck that signoff
+    wrote for sample 13 in the whole run of 45b07ef, with the extracted core, each sample's seed set in it): 182 attempts with iterates beyond 20 V in 7 runs, 28 of them beyond 100 V,
+    none of these runs stopping. Each such attempt risks a NaN: at the whole run's rate (3 stops in 45 runs, about
+    4 attempts beyond 100 V a run), roughly one in 60 of them ended in one, an estimate across different runs. They sit where a step spans a fast edge: 137 within 7 ns of a detector output event
     (the shifters' latches and their cross-coupled NOR outputs, and the pump switches they drive), the rest at a
     comparator's turnover (its output inverters), a few in the pump's current-source stacks at start-up.
 - Fix, two parts, each counted with the probe on idle decks at tt:
   - The largest time step of the co-simulated benches (idle, thd, settle, settle_late, reach) is 10 ns, from 50.
     Samples 1 to 7 with 10 ns: 5 attempts beyond 20 V, one beyond 100 V (121 V, on a NOR output 0.8 ns after a
-    detector edge). With 20 ns (samples 1, 2, 3, 5, 6, 7, 12, 13): 13 beyond 20 V, 6 beyond 100 V; with 15 ns
+    detector edge). With 20 ns (samples 1, 2, 3, 5, 6, 7, 12, 13): 16 beyond 20 V, 6 beyond 100 V; with 15 ns
     (samples 3, 5): one beyond 20 V. Samples 12 and 13 ran through with 20 ns. It costs time points: on sample 3,
     6,156 with 50 ns, 9,477 with 20 ns, 11,387 with 15 ns and 15,230 with 10 ns, and 20,411, 26,964, 30,779 and
     38,930 Newton iterations.
   - gleq_lsu's pulse channels drive their outputs through a buffer of each latch node in place of the
     cross-coupled NOR pair, so that no two outputs regenerate together inside one step. The latch's fast
-    pull-downs and slow pull-ups still give break-before-make, by 1.1 ns or more at tt, 0.77 ns at ff_cold (bench
-    lsu, row bbm_gap). Unlike the first shifters' single inverters (next-but-one entry), the buffer inverts twice,
+    pull-downs and slow pull-ups still give break-before-make, by 1.10 ns or more at tt and 0.73 ns at ff_cold
+    (bench lsu, row bbm_gap, in the whole run of a91df86). Unlike the first shifters' single inverters (next-but-one entry), the buffer inverts twice,
     so the order of the edges is reversed. With the buffers and 20 ns steps the shifters' attempts went away
-    (samples 1 to 7: 4 attempts left, 2 beyond 100 V, all at a comparator's turnover); with 15 ns, 2 beyond 100 V
-    in samples 8 to 14, again at a comparator.
+    (samples 1 to 7, of which 1, 2 and 7 were ended by hand before 120 us: 4 attempts left, 2 beyond 100 V, both
+    at a comparator's turnover); with 15 ns, 2 beyond 100 V in samples 8 to 14 (8, 10 and 12 ended by hand before
+    120 us), again at a comparator. With 10 ns, samples 15 to 18 ran to the end with one attempt beyond 20 V:
+    380 V at a comparator's turnover, cut back and recovered.
   - Not kept: 40 iterations per step (itl4) on top of the buffers and 20 ns (sample 12's stop stayed in place,
     its first attempt already reached 7e11 V); the kit's antenna diodes (dantenna, dpantenna) on the comparator
-    outputs, whose built-in diode model limits its own iterations, which held every run at 0.44 us.
-- Count after the fix: RESULT
+    outputs, whose built-in diode model limits its own iterations, which held each of 7 runs at 0.44 us for more
+    than 6 minutes, a point the others pass in seconds.
+- Count after the fix, in the whole run of a91df86 (.ci/run on a clean clone): no stop in its 45 co-simulated
+  bench runs, nor in the model's THD run or fault 1's idle run; iq_mc 187.19 to 213.38 uA and offset_mc -3.22 to
+  5.69 mV over all 30 samples, reach at ss_hot 167.46 us. The crossing of ff transistors and wcs passives (make
+  crossings), which stopped at 29.36 us, runs through (201.91 uA). What is left: a comparator's turnover can still
+  send the iterates away inside a 10 ns step (one attempt in samples 15 to 18), so the margin is not proven; and
+  the cap costs CI's time, 275.9 CPU-minutes in the main phase against 195.3 with 50 ns (README, ci_time).
 
 ## A half started low never converged, and the settling figure passed it
 - Symptom: in the reach bench at tt, the half started 0.3 V below its preset stayed at 0.08 uA for 250 us, yet

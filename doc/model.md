@@ -89,32 +89,32 @@ are taken as uncorrelated, so the differential density is sqrt(2) times one half
 
 ## Figures
 
-From `signoff sim signoff/gleq.toml model --corner C` at each corner (the model run of `make model-records`),
+From `signoff sim signoff/gleq.toml model --corner C` at each corner on a91df86 (the model run of `make model-records`),
 with the extracted gleq_core and the other blocks from their schematics. Transistor figures are from the same
 run's THD run, or from the README's table where named.
 
 | figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
 | thd_model_dbc, 10 kHz, 3 Vpp | -79.49 | -74.16 | -82.93 | -84.06 |
-| thd_tran_dbc (transistors, same run) | -78.38 | -72.75 | -81.84 | -83.11 |
-| thd_err_db (limit +/-3 dB at tt) | -1.11 | -1.41 | -1.09 | -0.96 |
+| thd_tran_dbc (transistors, same run) | -78.38 | -72.75 | -81.83 | -83.11 |
+| thd_err_db (limit +/-3 dB at tt) | -1.11 | -1.41 | -1.10 | -0.96 |
 | model_naive_thd_dbc, without the local loop | -52.15 | -49.22 | -53.20 | -55.04 |
 | loop gain at 10 kHz; at 30 kHz (dB) | 42.08; 32.53 | 39.21; 29.65 | 42.87; 33.32 | 44.90; 35.36 |
 | model_pm_deg, 250 ohm (pm bench: 63.03, 59.33, 75.63, 64.56) | 63.52 | 59.90 | 76.20 | 64.95 |
 | model_ugf_mhz (pm bench: 0.90, 0.61, 1.12, 1.28) | 0.90 | 0.62 | 1.13 | 1.30 |
 | gain variation of the output stage over +/-0.75 V | 2.64 | 2.72 | 2.51 | 2.57 |
-| trips, P and N (uA; core bench iq_trip 197.61 to 202.61) | 197.18, 203.46 | 199.49, 204.23 | 197.78, 202.14 | 199.33, 203.86 |
+| trips, P and N (uA; core bench iq_trip 197.61 to 202.61) | 197.18, 203.46 | 199.49, 204.23 | 197.78, 202.13 | 199.33, 203.86 |
 | Iq at the preset, open loop (uA) | 197.87 | 191.87 | 198.25 | 205.42 |
 | model_settle_us after reset; final Iq (uA) | 0; 197.87 | 9.5; 200.52 | 0; 198.25 | 14.0; 202.10 |
-| model_reach_us from HOLD +/-0.3 V (reach bench at tt: 132.18) | 118.5 | 123.0 | 119.0 | 138.5 |
-| differential offset, 3 sigma (mV; offset_mc: -3.22 to 5.69 over 28 samples) | 5.14 | 5.22 | 5.01 | 5.02 |
+| model_reach_us from HOLD +/-0.3 V (reach bench at tt: 126.23) | 118.5 | 123.0 | 119.0 | 138.5 |
+| differential offset, 3 sigma (mV; offset_mc: -3.22 to 5.69 over 30 samples) | 5.14 | 5.22 | 5.01 | 5.02 |
 | open-loop Iq at +/-3 sigma (uA, floor at the clamps) | 100 to 35,368 | 100 to 14,449 | 100 to 62,696 | 100 to 71,633 |
 | trip spread, 3 sigma (%) | 7.46 | 6.22 | 8.28 | 8.65 |
 | output noise at 10 kHz, differential (nV/rtHz, estimate) | 76.3 | 96.2 | 63.5 | 59.8 |
 | integrated output noise, 100 Hz to 100 kHz (uV rms, estimate) | 23.4 | 29.9 | 19.4 | 18.2 |
 
-At tt the model bench took 4.75 CPU-minutes of its children (3 min 54 s of wall time with the block runs beside
-the transistor run), of which the transistor THD run is about 3.7.
+At tt the model bench took 6.53 CPU-minutes of its children in the whole run of a91df86 (5.8 minutes of wall
+time with the block runs beside the transistor run), most of it the transistor THD run with its 10 ns steps.
 
 ## Records
 
@@ -139,7 +139,7 @@ where the worst corner, ss_hot, has 14.2 dB of room on the model and 12.8 dB on 
 1,000 power-ups at tt with seeded draws of both EAs' offsets, both trips and the output offset (doc/model_powerup.csv
 and .png, seed 1): none failed to converge, the time to within 5% of the final Iq after reset was 26.0 us at the
 median and 98.0 us at most, and the final Iq lay between 185.8 and 216.8 uA. The transistors' mismatch run gives
-186.01 to 212.51 uA over 28 samples.
+187.19 to 213.38 uA over 30 samples.
 
 ![model THD at tt](model_thd_tt.png)
 
