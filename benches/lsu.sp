@@ -2,7 +2,7 @@
 
 * One pulse channel of gleq_lsu (up) driven as the phase detector drives it: a standard-cell output of about
 * 2 kohm with 5 ns edges, 200 ns pulses. Each output carries 20 fF, the charge pump's switch gates and wire.
-* gap_ns: from the output that turns off crossing 0.6 V (below any switch's threshold) to the other crossing
+* gap_ns: from the output that turns off crossing 0.6 V (about the pump switches' threshold) to the other crossing
 * 0.6 V on its way up, at the rising input edge and then at the falling one; both must be positive.
 
 xlsu up dn fast preset up_h upb_h dn_h dnb_h fast_h fastb_h preset_h presetb_h vddd vdd 0 gleq_lsu

@@ -17,10 +17,10 @@ xmpi inb in vddd vddd sg13_hv_pmos w=2.5u l=0.4u ng=1 as=0.85p ad=0.85p ps=5.68u
 xlatch in inb q qb vdd vss gleq_lsu_latch
 
 * break-before-make outputs, from the latch's own edges: its input nmos pull q or qb down at once, and its weak
-* pmos pull the other node up over about a nanosecond, so a buffer of q (out) and one of qb (outb) each turn off
+* pmos pull the other node up over a nanosecond or two, so a buffer of q (out) and one of qb (outb) each turn off
 * on the fast fall and on on the slow rise. No feedback between the outputs: cross-coupled nor gates here switched
 * regeneratively within one time step, and the solver's iterates ran away there (doc/failures.md)
-xmq1n qd q vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ first inverter, wn 0.5u wp 1u: 3 fF on q, which carries 20 fF already
+xmq1n qd q vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ first inverter, wn 0.5u wp 1u: about 2 fF on q, which carries 20 fF already
 xmq1p qd q vdd vdd sg13_hv_pmos w=1u l=0.4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmo1n out qd vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ output inverter, wn 1u wp 2u: the nor's drive (1u, 4u in series); 20 fF of cp gates and wire
 xmo1p out qd vdd vdd sg13_hv_pmos w=2u l=0.4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
