@@ -246,7 +246,8 @@ Review of the plan for the corners, the core, the model and the logic
      - Per-bench CPU-minutes measured and budgeted (main phase <= 160 CPU-minutes, tail <= 5 minutes); runs cut at
        their cause; faults aimed at rows held at tt alone.
      - .ci/run's printed wall time; the README's budget table.
-     - Open: missed in the final run, listed as ci_time. The main phase took 275.9 CPU-minutes (39.0 minutes of
+     - Open: missed in the final run and out of reach as the simulator stands (the co-simulated runs alone take
+       251.6 CPU-minutes, at least 31.5 minutes on 8 cores), listed as ci_time. The main phase took 275.9 CPU-minutes (39.0 minutes of
        wall time on 8 cores) and the tail 5.7 minutes; .ci/run printed 45 min 30 s on a clean clone of a91df86
        (gleq.toml SIGNOFF OPEN, gleq_core.toml SIGNOFF PASS beside it). The 10 ns steps that ended the stops (D1)
        cost it: with 50 ns steps (45b07ef) the main phase took 195.3 CPU-minutes and .ci/run 33 min 59 s. Faults

@@ -147,7 +147,9 @@ idle runs do not serve: with 100 us runs (window 80 to 100 us) mismatch sample 7
 - EN and ACQ enter the phase detector without a synchroniser and must change only while RST_N is low.
 - CI's wall time and CPU budget are missed in the final run: 45 min 30 s and 275.9 CPU-minutes against 30
   minutes and 160 (the budget table above), the cost of the 10 ns steps that keep every co-simulated run from
-  stopping. On a machine with 2 cores the whole run would take more than CI's 120 minutes.
+  stopping. The co-simulated runs alone take 251.6 CPU-minutes, at least 31.5 minutes on 8 cores however they are
+  packed, so the aim is out of reach with this simulator and kit model (signoff/pending, ci_time). On a machine
+  with 2 cores the whole run would take more than CI's 120 minutes.
 - A comparator's turnover can still send the solver's iterates away inside one 10 ns step: the probe saw one such
   attempt (380 V, cut back and recovered) in the idle runs of mismatch samples 15 to 18, and none at a
   comparator in samples 1 to 7 with 10 ns steps and the earlier shifters (doc/failures.md). The whole run has no stop; the margin is not proven.
