@@ -7,10 +7,10 @@
  *
  *   WILD t=<attempted time> <instance> <largest |V|>
  *   NONFINITE t=<attempted time> <instance> in=<inputs not finite> out=<residuals not finite>   (first 5)
- *   END t=<attempted time> next=<next attempted time> advanced|rejected evals=<n> wild=<n> max=<largest |V|>
+ *   END t=<attempted time> next=<next attempted time> advanced|rejected|last evals=<n> wild=<n> max=<largest |V|>
  *
  * An END line closes each time point attempt that had such an evaluation; "rejected" means the next attempt
- * lies earlier (a step cut back). Used for the diagnosis in doc/failures.md ("Runs stopped with 'timestep too
+ * lies earlier (a step cut back), "last" that the run ended on it (next is then -1). Used for the diagnosis in doc/failures.md ("Runs stopped with 'timestep too
  * small' in co-simulation"); no bench or check depends on it. Build: make probe. */
 #define _GNU_SOURCE
 #include <dlfcn.h>
@@ -55,6 +55,19 @@ static FILE *plog;
 static double t_last = -1, ep_max;
 static long ep_n, ep_wild, n_wild, n_bad;
 
+/* closes the attempt at t_last, if it had runaway evaluations; next < 0 marks the end of the run */
+static void end_attempt(double next) {
+  if (ep_wild)
+    fprintf(plog, "END t=%.9e next=%.9e %s evals=%ld wild=%ld max=%.3g\n", t_last, next,
+            next < 0 ? "last" : next > t_last ? "advanced" : "rejected", ep_n, ep_wild, ep_max);
+  ep_n = ep_wild = 0;
+  ep_max = 0;
+}
+
+__attribute__((destructor)) static void fini(void) {
+  if (plog) end_attempt(-1);
+}
+
 static uint32_t wrap(int k, void *handle, void *inst, void *model, SimInfo *info) {
   static void **rl;
   if (!rl) rl = dlsym(real, "osdi_log");
@@ -63,10 +76,8 @@ static uint32_t wrap(int k, void *handle, void *inst, void *model, SimInfo *info
   const Desc *d = (const Desc *)(OSDI_DESCRIPTORS + k * OSDI_DESCRIPTOR_SIZE);
   const uint32_t *map = (const uint32_t *)((char *)inst + d->node_mapping_offset);
   if (info->abstime != t_last) {
-    if (ep_wild)
-      fprintf(plog, "END t=%.9e next=%.9e %s evals=%ld wild=%ld max=%.3g\n", t_last, info->abstime,
-              info->abstime > t_last ? "advanced" : "rejected", ep_n, ep_wild, ep_max);
-    t_last = info->abstime; ep_n = ep_wild = 0; ep_max = 0;
+    end_attempt(info->abstime);
+    t_last = info->abstime;
   }
   ep_n++;
   bool in_bad = false, out_bad = false;

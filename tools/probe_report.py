@@ -2,10 +2,11 @@
 
 usage: python3 tools/probe_report.py RUN_DIR...   (each RUN_DIR holds a probe.log and ngspice's run.log)
 
-An attempt counts once, under the blocks (the instance path's second level below the driver, with the level
-shifter's pulse channels by device group) whose devices saw terminal voltages beyond +/-20 V in it; 'big' counts
-the attempts that went beyond 100 V, 'rejected' those that the simulator cut back, 'nonfinite' the evaluations
-that returned NaN or infinity. A run that stopped shows the time ngspice printed.
+An attempt counts once, under the blocks (the instance path's level below the half, such as cp, core or lsu,
+with the level shifter split into its latches and its output stages) whose devices saw terminal voltages beyond
++/-20 V in it; 'big' counts the attempts that went beyond 100 V, 'rejected' those that the simulator cut back,
+'nonfinite' the logged evaluations with NaN or infinite voltages or results (the probe logs the first 5). A run
+that stopped shows the time ngspice printed.
 """
 import collections
 import pathlib
@@ -41,7 +42,7 @@ def report(run):
         elif f[0] == 'NONFINITE':
             nonfinite += 1
     log = (run / 'run.log').read_text(errors='replace') if (run / 'run.log').exists() else ''
-    stop = re.search(r'Timestep too small; time = (\S+)', log)
+    stop = re.search(r'Timestep too small; time = ([-+.0-9eE]+)', log)
     by = collections.Counter('+'.join(sorted(a[0])) for a in attempts.values())
     big = sum(1 for a in attempts.values() if a[1] > 100)
     rejected = sum(1 for t in attempts if ends.get(t) == 'rejected')
