@@ -1,5 +1,5 @@
-* GLEQ thd: idle run for each half's settled HOLD, then HOLD preset there, ACQ = 0, 3 Vpp at 10 kHz from 10 us; the post
-* analyses the period from 20 us, and 25 ns steps resolve a 10 kHz period by 4,000 points
+* GLEQ thd: an idle run finds each half's settled HOLD, then a second run presets HOLD there (ACQ = 0) and
+* drives 3 Vpp at 10 kHz from the reset release at 10 us to 210 us; the post analyses the second period, 110 to 210 us
 
 .include ../cells/gleq.spice
 .include driver.inc
@@ -37,13 +37,15 @@ sforce_b xdut.xb.hold force_b force_on 0 bench_switch
 .model bench_switch sw vt=0.5 vh=0.1 ron=1k roff=1e15
 
 .control
+* idle run: each half's settled HOLD, the mean of 40 to 60 us
 save v(xdut.xa.hold) v(xdut.xb.hold)
-* steps of 10 ns at most: a comparator or shifter that switched inside a longer step sent the solver's iterates
-* away and stopped the run (doc/failures.md)
+* steps of 10 ns at most in both runs: a comparator or shifter that switched inside a longer step sent the
+* solver's iterates away and stopped the run (doc/failures.md)
 tran 50n 60u 0 10n uic
 meas tran hold_a_idle avg v(xdut.xa.hold) from=40u to=60u
 meas tran hold_b_idle avg v(xdut.xb.hold) from=40u to=60u
 print hold_a_idle hold_b_idle
+* tone run from the preset
 alterparam hold_a = $&hold_a_idle
 alterparam hold_b = $&hold_b_idle
 alterparam amplitude = 0.5335
@@ -51,7 +53,7 @@ alterparam acquire = 0
 alterparam force = 1
 reset
 save v(outp) v(outn) v(inp) v(inn)
-tran 25n 120u 0 10n uic
+tran 25n 210u 0 10n uic
 set wr_singlescale
 set wr_vecnames
 wrdata thd_wave.txt v(outp) v(outn) v(inp) v(inn)

@@ -45,15 +45,43 @@ def test_gain_magnitude_and_not_its_inverse():
     assert thd.gain(t, v_in, v_out, F0, 1 / F0) == pytest.approx(1 / 1.42, rel=1e-4)
 
 
+def bench_table(path, t, out, gain=1.42):
+    return write_table(path, {"time": t, "v(outp)": 1.65 + out / 2, "v(outn)": 1.65 - out / 2,
+                              "v(inp)": 1.65 + out / (2 * gain), "v(inn)": 1.65 - out / (2 * gain)})
+
+
+def test_second_period_follows_the_tone_start():
+    assert thd.second_period(F0) == pytest.approx(110e-6)
+    assert thd.second_period(5e3, 0.0) == pytest.approx(200e-6)
+
+
 def test_cli_reads_a_bench_table(generated, capsys):
-    t = uneven_time(2 / F0, 6000)
-    out = sine(t, 1.5, F0, 3, 1e-3)
-    path = write_table(generated / "thd_wave.txt", {"time": t, "v(outp)": 1.65 + out / 2, "v(outn)": 1.65 - out / 2,
-                                                     "v(inp)": 1.65 + out / 2.84, "v(inn)": 1.65 - out / 2.84})
+    t = uneven_time(210e-6, 12000)
+    path = bench_table(generated / "thd_wave.txt", t, sine(t - 10e-6, 1.5, F0, 3, 1e-3))
     assert thd.main(["--file", str(path)]) == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.strip().splitlines())
     assert float(printed["thd_dbc"]) == pytest.approx(-60.0, abs=0.05)
     assert float(printed["gain"]) == pytest.approx(1.42, rel=1e-4)
+
+
+def test_cli_analyses_the_second_period_of_the_tone(generated, capsys):
+    # the bench's tone starts at 10 us: a clean second period (110 to 210 us) after a distorted first one
+    t = uneven_time(210e-6, 12000)
+    distorted = np.where(t < 110e-6, 0.2 * np.sin(2 * math.pi * 5 * F0 * (t - 10e-6)), 0.0)
+    path = bench_table(generated / "thd_wave.txt", t, sine(t - 10e-6, 1.5, F0, 3, 1e-3) + distorted)
+    assert thd.main(["--file", str(path)]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.strip().splitlines())
+    assert float(printed["thd_dbc"]) == pytest.approx(-60.0, abs=0.05)
+    assert thd.main(["--file", str(path), "--start", "10e-6"]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.strip().splitlines())
+    assert float(printed["thd_dbc"]) > -25
+
+
+def test_cli_fails_on_a_run_that_ends_inside_the_second_period(generated, capsys):
+    t = uneven_time(200e-6, 12000)
+    path = bench_table(generated / "thd_wave.txt", t, sine(t - 10e-6, 1.5, F0, 3, 1e-3))
+    assert thd.main(["--file", str(path)]) == 1
+    assert "not inside" in capsys.readouterr().out
 
 
 def test_truncated_run_fails():

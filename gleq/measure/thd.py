@@ -15,6 +15,13 @@ import numpy as np
 from gleq.measure.waveform import MeasureError, guarded, read_table, window
 
 POINTS = 4096
+# benches/thd.sp starts its tone with the reset release
+TONE_START = 10e-6
+
+
+def second_period(f0, tone_start=TONE_START):
+    """Start of the tone's second period, which the THD bench analyses."""
+    return tone_start + 1 / f0
 
 
 def harmonics(t, v, f0, start, count=10, points=POINTS):
@@ -52,11 +59,12 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="THD and gain of the THD bench's second period")
     parser.add_argument("--file", type=Path, default=Path(os.environ.get("SIGNOFF_DIR", ".")) / "thd_wave.txt")
     parser.add_argument("--f0", type=float, default=10e3)
-    parser.add_argument("--start", type=float, help="start of the analysed period (default: the second)")
+    parser.add_argument("--tone-start", type=float, default=TONE_START, help="time at which the tone starts")
+    parser.add_argument("--start", type=float, help="start of the analysed period (default: the tone's second)")
     parser.add_argument("--out", default="v(outp),v(outn)", help="output pair, positive then negative")
     parser.add_argument("--in", dest="inputs", default="v(inp),v(inn)", help="input pair, positive then negative")
     args = parser.parse_args(argv)
-    start = args.start if args.start is not None else 1 / args.f0
+    start = args.start if args.start is not None else second_period(args.f0, args.tone_start)
     out_p, out_n = args.out.split(",")
     in_p, in_n = args.inputs.split(",")
 

@@ -216,8 +216,9 @@ def figures(blocks, root):
 def transistor_thd(folder):
     data = read_table(Path(folder) / "thd_wave.txt", ["time", "v(outp)", "v(outn)", "v(inp)", "v(inn)"])
     out = data["v(outp)"] - data["v(outn)"]
-    value = measure_thd.thd_dbc(data["time"], out, FREQUENCY, 20e-6)
-    gain = measure_thd.gain(data["time"], out, data["v(inp)"] - data["v(inn)"], FREQUENCY, 20e-6)
+    start = measure_thd.second_period(FREQUENCY)
+    value = measure_thd.thd_dbc(data["time"], out, FREQUENCY, start)
+    gain = measure_thd.gain(data["time"], out, data["v(inp)"] - data["v(inn)"], FREQUENCY, start)
     return value, gain
 
 

@@ -17,11 +17,13 @@ def find_run(folder, corner):
     return runs[-1]
 
 
-def plot(path, out, f0=10e3, start=20e-6, harmonics=30, title=""):
+def plot(path, out, f0=10e3, start=None, harmonics=30, title=""):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
+    if start is None:
+        start = thd.second_period(f0)
     data = read_table(path, ["time", "v(outp)", "v(outn)"])
     lines = thd.harmonics(data["time"], data["v(outp)"] - data["v(outn)"], f0, start, harmonics)
     level = 20 * np.log10(np.maximum(np.abs(lines), 1e-12) / np.abs(lines[0]))
@@ -45,7 +47,7 @@ def main(argv=None):
     parser.add_argument("folder", type=Path, help="signoff's output folder, e.g. build/signoff/gleq")
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--out", type=Path, default=Path("build/thd_spectrum_tt.png"))
-    parser.add_argument("--start", type=float, default=20e-6, help="start of the analysed period, as the thd bench's post")
+    parser.add_argument("--start", type=float, help="start of the analysed period (default: the thd bench's second period)")
     args = parser.parse_args(argv)
     try:
         path = find_run(args.folder, args.corner)
