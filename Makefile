@@ -13,8 +13,8 @@ export MPLBACKEND := Agg
 
 all: cosim tables
 
-# the whole driver at typical: idle and THD figures, and the spectrum plot
-driver: venv cosim
+# the whole driver at typical, with the drawn core in both halves: idle and THD figures, and the spectrum plot
+driver: venv cosim layout
 	$(SIGNOFF) sim signoff/gleq.toml idle thd --corner tt --samples 0
 	$(PYTHON) -m gleq.plots.spectrum build/signoff/gleq.sim.idle+thd --out build/thd_spectrum_tt.png
 
