@@ -103,7 +103,9 @@ thd_spectrum_tt.png) are drawn by `make plots` from the folders of the whole run
 CPU-minutes of each bench in the final whole run (.ci/run on a clean clone of a91df86): the sum over its
 corners and samples of each run's time from its folder's files, 8 runs at once on 8 cores, so the times of a
 loaded machine. The budget is 160 CPU-minutes for the main phase and 5 minutes of wall time for the tail after
-it.
+it. .ci/run prints this table from the folders of its own run (gleq/budget.py). signoff records no CPU time, so
+each run's time is taken from the first LOG.cmd that signoff writes in the run's folder, as it queues the tool, to
+the folder's newest file.
 
 | bench | runs | CPU-minutes | longest run (min) |
 |---|---|---|---|
@@ -160,7 +162,7 @@ On a fresh machine with ngspice, Verilator, Icarus Verilog, OpenROAD-flow-script
 /opt/orfs/flow) with OpenROAD, Yosys and KLayout, the IHP SG13G2 kit under $PDK_ROOT and `signoff` installed, two
 commands do all the set-up:
 
-    make driver     # the main job: the whole driver at typical; idle and THD figures, spectrum to build/
+    make driver     # the main job: draws the core, then idle and THD of the whole driver at typical, spectrum to build/
     make test       # what CI runs: pytest, then `signoff run` on each configuration in signoff/
 
 and, while designing or outside CI:
@@ -173,7 +175,9 @@ and, while designing or outside CI:
     make crossings      # idle with transistors and passives at opposite corners, into build/crossings/
 
 `.ci/run` checks that those tools are installed, installs the Python packages (requirements.txt, pinned),
-builds the tables and the co-simulation library, runs `make test`, prints signoff/pending and its own wall time.
+builds the tables and the co-simulation library, runs `make driver` as a new user would and then `make test`, and
+prints the minutes of each bench and fault from the folders that signoff leaves (`python -m gleq.budget`),
+signoff/pending and its own wall time.
 
 ### signoff
 
