@@ -138,11 +138,14 @@ def table(folders):
         faults += found_faults
     main.sort(key=lambda part: (-part.minutes, part.configuration, part.name))
 
+    first_width = max(len("configuration"), *(len(part.configuration) for part in main + faults))
+    second_width = max(24, *(len(part.name) for part in main + faults))
+
     def row(first, second, runs, minutes, last):
-        return f"{first:<14} {second:<24} {runs:>5} {minutes:>12.2f} {last}"
+        return f"{first:<{first_width}} {second:<{second_width}} {runs:>5} {minutes:>12.2f} {last}"
 
     def header(kind, last):
-        return f"{'configuration':<14} {kind:<24} {'runs':>5} {'CPU-minutes':>12} {last:>12}"
+        return f"{'configuration':<{first_width}} {kind:<{second_width}} {'runs':>5} {'CPU-minutes':>12} {last:>12}"
 
     def total(name, parts):
         return row(name, "", sum(len(part.own) for part in parts), sum(part.minutes for part in parts),
