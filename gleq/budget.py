@@ -2,13 +2,16 @@
 
 import argparse
 import shlex
+import subprocess
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-SOURCE = ("CPU-minutes are each run's wall time, from the first LOG.cmd written in its folder (queued) to the "
-          "folder's newest file (ended):\nsignoff records no CPU time, so a run that waited for a core or shared one "
+SOURCE = ("CPU-minutes are each run's wall time, from the creation of its first tool log, which signoff opens once the "
+          "tool has a core, to the folder's newest file:\nsignoff records no CPU time, so a run that shared a core "
           "reads long")
+QUEUED = ("note: the file system records no creation times here, so runs start at their first LOG.cmd, written as "
+          "the tool is queued: a run that waited for a core reads long")
 
 
 class BudgetError(ValueError):
@@ -21,6 +24,7 @@ class Run:
     start: float
     end: float
     wrapper: bool
+    queued: bool = False
 
     @property
     def minutes(self):
@@ -62,9 +66,24 @@ def tool(command):
         words = []
     if not words:
         raise BudgetError(f"{command}: not a command line as signoff writes it")
-    if not command.with_name(command.name[:-len(".cmd")]).is_file():
+    if not log_of(command).is_file():
         raise BudgetError(f"{command}: no log beside it, so the run never started")
     return Path(words[0]).name
+
+
+def created(path):
+    """A file's creation time (statx), or None where the file system does not record it."""
+    try:
+        text = subprocess.run(["stat", "--format=%.3W", str(path)], capture_output=True, text=True,
+                              check=True).stdout.strip()
+        value = float(text)
+    except (OSError, subprocess.CalledProcessError, ValueError):
+        raise BudgetError(f"{path}: stat gave no creation time") from None
+    return value if value > 0 else None
+
+
+def log_of(command):
+    return command.with_name(command.name[:-len(".cmd")])
 
 
 def read_run(folder):
@@ -72,12 +91,14 @@ def read_run(folder):
     commands = sorted(path for path in folder.glob("*.cmd") if path.is_file())
     tools = [tool(command) for command in commands]
     try:
-        start = min(command.stat().st_mtime for command in commands)
+        births = [created(log_of(command)) for command in commands]
+        queued = None in births
+        start = min(command.stat().st_mtime for command in commands) if queued else min(births)
         end = max(path.stat().st_mtime for path in folder.rglob("*") if path.is_file())
     except OSError as error:
         raise BudgetError(f"{folder}: {error}") from None
     # A planted fault's own sign-off run waits for the runs in its folder, which are counted instead.
-    return Run(folder, start, end, wrapper="signoff" in tools)
+    return Run(folder, start, end, wrapper="signoff" in tools, queued=queued)
 
 
 def runs_under(folder):
@@ -151,7 +172,8 @@ def table(folders):
         return row(name, "", sum(len(part.own) for part in parts), sum(part.minutes for part in parts),
                    f"  {wall_minutes(parts):.1f} minutes of wall time")
 
-    lines = [SOURCE, header("bench", "longest run")]
+    queued = any(run.queued for part in main + faults for run in part.runs)
+    lines = [SOURCE, *([QUEUED] if queued else []), header("bench", "longest run")]
     for part in main:
         lines.append(row(part.configuration, part.name, len(part.own), part.minutes, f"{part.longest:>12.2f}"))
     lines.append(total("main phase", main))

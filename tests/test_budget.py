@@ -1,5 +1,6 @@
 import os
 import shutil
+import time
 
 import pytest
 
@@ -8,15 +9,27 @@ from gleq.budget import BudgetError
 
 START = 1.8e9
 
+# creation times of the logs that the cases write, which a test can't set on a real file
+BIRTHS = {}
 
-def tool_run(folder, log, start, end, command="stdbuf -oL ngspice -b run.sp"):
-    """A tool run as signoff leaves it: LOG.cmd written as it is queued, LOG last written as it ends."""
+
+@pytest.fixture(autouse=True)
+def births(monkeypatch):
+    BIRTHS.clear()
+    monkeypatch.setattr(budget, "created", lambda path: BIRTHS.get(path))
+    return BIRTHS
+
+
+def tool_run(folder, log, start, end, command="stdbuf -oL ngspice -b run.sp", queue=0):
+    """A tool run as signoff leaves it: LOG.cmd written as it is queued, LOG created once the tool has a core
+    and last written as it ends."""
     folder.mkdir(parents=True, exist_ok=True)
     cmd = folder / f"{log}.cmd"
     cmd.write_text(f"cd {folder} && {command}\n")
     (folder / log).write_text("done\n")
-    os.utime(cmd, (START + start, START + start))
+    os.utime(cmd, (START + start - queue, START + start - queue))
     os.utime(folder / log, (START + end, START + end))
+    BIRTHS[folder / log] = START + start
 
 
 def deck_run(folder, start, end, post=None):
@@ -96,6 +109,30 @@ def test_table_sums_configurations(tree, capsys):
     assert main_phase[4] == "20.0"
     tail = next(line for line in lines if line.startswith("tail")).split()
     assert tail[2:4] == ["1", "5.00"]
+
+
+def test_time_queued_for_a_core_is_left_out(tree):
+    tool_run(tree / "gleq/spec/idle/tt", "run.log", 600, 660, queue=600)
+    main, _ = budget.configuration(tree / "gleq")
+    assert main[0].minutes == pytest.approx(1.0)
+
+
+def test_without_creation_times_the_queue_counts_and_says_so(tree, births, capsys):
+    tool_run(tree / "gleq/spec/idle/tt", "run.log", 600, 660, queue=600)
+    births.clear()
+    assert budget.main([str(tree / "gleq")]) == 0
+    lines = capsys.readouterr().out.splitlines()
+    assert lines[2].startswith("note: ")
+    row = next(line for line in lines if line.startswith("gleq ")).split()
+    assert row[2:4] == ["1", "11.00"]
+
+
+def test_creation_time_of_a_real_file(tmp_path, monkeypatch):
+    monkeypatch.undo()
+    path = tmp_path / "run.log"
+    path.write_text("")
+    born = budget.created(path)
+    assert born is None or abs(born - time.time()) < 60
 
 
 def test_missing_folder_fails(tree, capsys):
