@@ -10,15 +10,10 @@ set_clock_uncertainty 0.1 [get_clocks clk]
 set_timing_derate -early 0.95
 set_timing_derate -late 1.05
 
-# The comparators (in[3:0]) are asynchronous to clk and each enters a two-flop synchroniser. rst_n (in[5])
-# asserts asynchronously and its release is synchronised by the reset synchroniser. No timing applies to them.
-set_false_path -from [get_ports {in[0] in[1] in[2] in[3] in[5]}]
-
-# en (in[6]) and acq (in[7]) are static settings that reach the state registers without a synchroniser:
-# they are timed as if launched by clk, so that their paths stay repaired, and must not change while the
-# detector runs.
-set_input_delay -clock clk -max [expr 0.2 * $clk_period] [get_ports {in[6] in[7]}]
-set_input_delay -clock clk -min 0.0 [get_ports {in[6] in[7]}]
+# The comparators (in[3:0]), en (in[6]) and acq (in[7]) are asynchronous to clk and each enters a two-flop
+# synchroniser. rst_n (in[5]) asserts asynchronously and its release is synchronised by the reset
+# synchroniser. No timing applies to them.
+set_false_path -from [get_ports {in[0] in[1] in[2] in[3] in[5] in[6] in[7]}]
 
 set_driving_cell -lib_cell sg13g2_buf_1 -pin X [all_inputs]
 

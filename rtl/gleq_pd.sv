@@ -7,8 +7,8 @@ module gleq_pd #(
 ) (
     input  logic clk,
     input  logic rst_n,
-    input  logic en,
-    input  logic acq,
+    input  logic en_sync,   // EN and ACQ after gleq_pd_pair's synchroniser
+    input  logic acq_sync,
     input  logic cmpp,
     input  logic cmpn,
     output logic up,
@@ -63,8 +63,11 @@ module gleq_pd #(
   logic       last_up, have_last;
   logic [8:0] acq_timer;
   logic       acq_over;
-  logic       decide_up, decide_dn, reversal;
+  logic       decide_up, decide_dn, start, reversal;
   logic [3:0] pulse_clocks;
+
+  // A pulse runs exactly while UP or DN is high, so no separate pulse flop can disagree with the pump outputs.
+  assign pulsing = up | dn;
 
   assign acq_over  = (acq_timer == 9'(AcqClocks));
 
@@ -72,8 +75,9 @@ module gleq_pd #(
   // reads the fine gear here instead.
   assign step_gear = gear_t'(acq_over ? GearFine : gear);
 
-  assign decide_up = en && !pulsing && count == 0 && gap;
-  assign decide_dn = en && !pulsing && count == 0 && overlap;
+  assign decide_up = en_sync && !pulsing && count == 0 && gap;
+  assign decide_dn = en_sync && !pulsing && count == 0 && overlap;
+  assign start     = decide_up || decide_dn;
   assign reversal  = have_last && ((decide_up && !last_up) || (decide_dn && last_up));
 
   always_comb begin
@@ -91,7 +95,6 @@ module gleq_pd #(
       up        <= 1'b0;
       dn        <= 1'b0;
       fast      <= 1'b0;
-      pulsing   <= 1'b0;
       count     <= 4'(WaitLoad);
       gear      <= GearFine;
       have_last <= 1'b0;
@@ -101,32 +104,34 @@ module gleq_pd #(
       preset <= 1'b0;
 
       // acquisition gear: chosen when preset ends, finished by the timer
-      if (preset) gear <= gear_t'(acq ? GearFast : GearFine);
+      if (preset) gear <= gear_t'(acq_sync ? GearFast : GearFine);
       else if (acq_over) gear <= GearFine;
       if (!acq_over && !preset) acq_timer <= acq_timer + 9'd1;
 
+      // A running pulse completes even once EN has fallen, so EN low takes effect at a pulse boundary.
       if (pulsing) begin
         if (count == 4'd1) begin
-          up      <= 1'b0;
-          dn      <= 1'b0;
-          fast    <= 1'b0;
-          pulsing <= 1'b0;
-          count   <= 4'(WaitLoad);
+          up    <= 1'b0;
+          dn    <= 1'b0;
+          fast  <= 1'b0;
+          count <= 4'(WaitLoad);
         end else begin
           count <= count - 4'd1;
         end
-      end else if (count != 0) begin
-        if (en) count <= count - 4'd1;
-      end else if (decide_up || decide_dn) begin
-        // a reversal halves the step
-        if (reversal && step_gear != GearFine && !preset) gear <= gear_t'(step_gear + 3'd1);
-        up        <= decide_up;
-        dn        <= decide_dn;
-        fast      <= (step_gear == GearFast) && !reversal;
-        pulsing   <= 1'b1;
-        count     <= reversal && step_gear != GearFine ? next_clocks(step_gear) : pulse_clocks;
-        last_up   <= decide_up;
-        have_last <= 1'b1;
+      end else begin
+        // outside a pulse the pump outputs load on every clock, low unless a pulse starts
+        up   <= decide_up;
+        dn   <= decide_dn;
+        fast <= start && step_gear == GearFast && !reversal;
+        if (count != 0) begin
+          if (en_sync) count <= count - 4'd1;
+        end else if (start) begin
+          // a reversal halves the step
+          if (reversal && step_gear != GearFine && !preset) gear <= gear_t'(step_gear + 3'd1);
+          count     <= reversal && step_gear != GearFine ? next_clocks(step_gear) : pulse_clocks;
+          last_up   <= decide_up;
+          have_last <= 1'b1;
+        end
       end
       // A mixed decision (one current above its reference, one below) gives no pulse and leaves the gear:
       // while the main loop rings at a very low Iq, mixed states also occur far from the target. The timer

@@ -37,6 +37,9 @@ class DetectorModel {
   // a decision on edge k reads the sample of edge k - 2, which must lie kWaitClocks after the pulse's end
   static constexpr int kSettleEdges = kWaitClocks + kSynchroniserStages - 1;
 
+  // EN and ACQ reach the state two edges after they are sampled, like the comparators
+  static constexpr int kControlStages = 2;
+
   enum class Step { fast, fine8, fine4, fine2, fine1 };
 
   static int clocks(Step step) {
@@ -60,6 +63,7 @@ class DetectorModel {
   void reset() {
     release_ = 0;
     synchroniser_ = {};
+    controls_ = {};
     pulse_left_ = 0;
     settle_left_ = kSettleEdges;
     have_direction_ = false;
@@ -71,6 +75,11 @@ class DetectorModel {
       reset();
       return;
     }
+
+    // EN and ACQ through their synchroniser, which runs from the release of RST_N on
+    Controls seen = controls_.back();
+    for (int stage = kControlStages - 1; stage > 0; --stage) controls_[stage] = controls_[stage - 1];
+    controls_[0] = {in.en, in.acq};
 
     // reset release through its own two-flop synchroniser
     if (release_ < kSynchroniserStages) {
@@ -85,7 +94,7 @@ class DetectorModel {
     // the first edge out of reset ends PRESET and picks the gear
     if (outputs_.preset) {
       outputs_.preset = false;
-      step_ = in.acq ? Step::fast : Step::fine1;
+      step_ = seen.acq ? Step::fast : Step::fine1;
       edges_since_preset_ = 0;
     } else {
       ++edges_since_preset_;
@@ -101,7 +110,7 @@ class DetectorModel {
     }
 
     // the wait stands still while EN is low
-    if (!in.en) return;
+    if (!seen.en) return;
     if (settle_left_ > 0) {
       --settle_left_;
       return;
@@ -126,7 +135,13 @@ class DetectorModel {
   const DetectorOutputs& outputs() const { return outputs_; }
 
  private:
+  struct Controls {
+    bool en = false;
+    bool acq = false;
+  };
+
   int release_ = 0;
+  std::array<Controls, kControlStages> controls_{};
   std::array<Comparators, kSynchroniserStages> synchroniser_{};
   Step step_ = Step::fine1;
   int edges_since_preset_ = 0;

@@ -206,6 +206,26 @@ class Scripted : public Source {
   Comparators drive(long, const DetectorOutputs&) override { return value; }
 };
 
+// Asks for a pulse in one direction for `per_direction` pulses, then in the other, so that acquisition steps
+// through every gear: two fast pulses, then two each of 8, 4, 2 and 1 clocks, then fine pulses.
+class Reversing : public Source {
+ public:
+  Reversing(bool up_first, int per_direction) : up_(up_first), per_direction_(per_direction) {}
+
+  Comparators drive(long, const DetectorOutputs& out) override {
+    bool pumping = out.up || out.dn;
+    if (pumping && !was_pumping_ && ++pulses_ % per_direction_ == 0) up_ = !up_;
+    was_pumping_ = pumping;
+    return up_ ? gap() : overlap();
+  }
+
+ private:
+  bool up_;
+  int per_direction_;
+  int pulses_ = 0;
+  bool was_pumping_ = false;
+};
+
 struct Controls {
   bool rst_n = false;
   bool en = true;
@@ -469,7 +489,7 @@ void enable(Report& report) {
     bench.controls.en = false;
     for (long i = 0; i < clocks_low; ++i) {
       bench.cycle();
-      if (i >= 8)
+      if (i >= 8 + DetectorModel::kControlStages)
         for (int half = 0; half < kHalves; ++half) {
           DetectorOutputs out = bench.output(half);
           ++frozen_checks;
@@ -491,6 +511,129 @@ void enable(Report& report) {
   }
   bench.run(clocks(150));
   converged(report, 1, b, bench.edge());
+  report.end();
+}
+
+// EN dropped at every edge around a pulse of each gear, from before its decision edge to after the next one:
+// a pulse that runs when the synchronised EN falls completes at its own length, none starts while it is low,
+// the pump is still until EN returns, and the loop then resumes. Each run repeats a run with EN high up to the
+// drop, so that the pulse's start and end are known.
+void enable_drops(Report& report) {
+  report.begin("enable_drops");
+  constexpr int kPerDirection = 2;
+  constexpr long kLow = 30;
+  constexpr long kAfter = 60;
+  constexpr int kStages = DetectorModel::kControlStages;
+
+  std::array<std::vector<Pulse>, kHalves> planned;
+  {
+    Reversing a(true, kPerDirection), b(false, kPerDirection);
+    Bench bench(report, a, b);
+    bench.reset(4);
+    bench.run(clocks(120));
+    for (int half = 0; half < kHalves; ++half) planned[half] = bench.pulses(half);
+  }
+
+  // the second pulse of each gear: fast, 8, 4, 2 and 1 clocks
+  const int targets[] = {1, 3, 5, 7, 9};
+  const int lengths[] = {1, 8, 4, 2, 1};
+  long runs = 0;
+  for (int index = 0; index < 5; ++index) {
+    int target = targets[index];
+    for (int half = 0; half < kHalves; ++half) {
+      const auto& plan = planned[half];
+      bool found = int(plan.size()) > target + 1 && plan[target].end - plan[target].start == lengths[index] &&
+                   plan[target].fast == (index == 0);
+      expect(report, found, name(half), 0, "no pulse of " + std::to_string(lengths[index]) + " clocks to drop EN on");
+    }
+    if (!(int(planned[0].size()) > target + 1)) continue;
+
+    long decision = planned[0][target].start, next_decision = planned[0][target + 1].start;
+    for (long drop = decision - kStages - 2; drop <= next_decision + 1; ++drop) {
+      Reversing a(true, kPerDirection), b(false, kPerDirection);
+      Bench bench(report, a, b);
+      bench.reset(4);
+      // the cycle after edge drop - 1 moves EN, so edge `drop` samples it low and the state sees it at drop + 2
+      while (bench.edge() < drop - 1) bench.cycle();
+      bench.controls.en = false;
+      long frozen = drop + kStages;
+      long thawed = drop + kLow + kStages;
+      std::array<bool, kHalves> pumping_late{};
+      while (bench.edge() < drop + kLow - 1) {
+        bench.cycle();
+        for (int half = 0; half < kHalves; ++half) {
+          const DetectorOutputs out = bench.output(half);
+          if (bench.edge() >= frozen + 8 && (out.up || out.dn || out.fast)) pumping_late[half] = true;
+        }
+      }
+      bench.controls.en = true;
+      bench.run(kAfter);
+      ++runs;
+
+      for (int half = 0; half < kHalves; ++half) {
+        const auto& plan = planned[half];
+        const auto& seen = bench.pulses(half);
+        std::string at = " (EN sampled low from edge " + std::to_string(drop) + ")";
+        expect(report, !pumping_late[half], name(half), frozen + 8, "pump on 8 clocks after the synchronised EN fell" + at);
+
+        // the pulses before the freeze are those of the run with EN high, the one running included
+        size_t kept = 0;
+        while (kept < plan.size() && plan[kept].start < frozen) ++kept;
+        bool same = seen.size() >= kept;
+        for (size_t i = 0; same && i < kept; ++i)
+          same = seen[i].start == plan[i].start && seen[i].end == plan[i].end && seen[i].up == plan[i].up &&
+                 seen[i].fast == plan[i].fast;
+        expect(report, same, name(half), frozen, "a pulse started before the freeze did not run as with EN high" + at);
+
+        bool started_frozen = false, resumed = false;
+        for (const auto& p : seen) {
+          if (p.start >= frozen && p.start < thawed) started_frozen = true;
+          if (p.start >= thawed) resumed = true;
+        }
+        expect(report, !started_frozen, name(half), frozen, "pulse started while the synchronised EN was low" + at);
+        expect(report, resumed, name(half), thawed, "no pulse after EN returned" + at);
+      }
+    }
+  }
+  expect(report, runs > 50, "bench", 0, "fewer than 50 runs with EN dropped");
+  report.end();
+}
+
+// ACQ changed on each edge around the release of reset: the gear follows ACQ as sampled two edges before PRESET
+// falls, and the synchroniser is cleared while RST_N is low
+void acq_sync(Report& report) {
+  report.begin("acq_sync");
+  constexpr long kResetClocks = 6;
+  for (int value = 0; value < 2; ++value) {
+    for (long change = -3; change <= 4; ++change) {
+      Fixed a(gap()), b(overlap());
+      Bench bench(report, a, b);
+      bench.controls.acq = value;
+      bench.controls.rst_n = false;
+      long release = bench.edge() + kResetClocks + 1;
+      // ACQ as sampled on each edge, from the bench's first
+      std::vector<bool> acq_at(1, value);
+      while (bench.edge() < release + clocks(20)) {
+        long next = bench.edge() + 1;
+        bench.controls.rst_n = next >= release;
+        if (next == release + change) bench.controls.acq = !value;
+        acq_at.push_back(bench.controls.acq);
+        bench.cycle();
+      }
+      for (int half = 0; half < kHalves; ++half) {
+        const auto& pulses = bench.pulses(half);
+        long fell = bench.preset_fell(half);
+        long sampled = fell - DetectorModel::kControlStages;
+        bool known = fell > 0 && sampled >= release && !pulses.empty();
+        expect(report, known, name(half), bench.edge(), "no PRESET fall two edges after release, or no pulse after reset");
+        if (!known) continue;
+        bool fast = acq_at[sampled];
+        expect(report, pulses.front().fast == fast, name(half), pulses.front().start,
+               std::string("first pulse ") + (pulses.front().fast ? "fast" : "fine") + ", ACQ as synchronised was " +
+                   (fast ? "high" : "low") + " (changed on edge " + std::to_string(change) + " after release)");
+      }
+    }
+  }
   report.end();
 }
 
@@ -633,6 +776,8 @@ int main(int argc, char** argv) {
   forced_fine(report);
   mixed_landing(report);
   enable(report);
+  enable_drops(report);
+  acq_sync(report);
   fine_only(report);
   wait_rule(report);
   directed(report, argv[1]);

@@ -52,7 +52,7 @@ class RuleChecker {
       if (release_edges_ < 2) fail_(edge, "PRESET ended on the first edge after reset release");
       preset_fell_ = edge;
       last_end_ = edge;
-      acquisition_ = in.acq;
+      acquisition_ = synchronised(edge).acq;
     } else if (out.preset) {
       fail_(edge, "PRESET high again without reset");
     }
@@ -61,11 +61,21 @@ class RuleChecker {
     if (pumping && !pulse_) start(edge, out);
     else if (pumping && pulse_ && (out.up != up_ || out.fast != fast_)) fail_(edge, "pulse changed direction or gear");
     else if (!pumping && pulse_) finish(edge);
+
+    // no pump stays on past the longest pulse, with EN high or low
+    if (pulse_ && edge - start_ == kLongestPulse + 1) fail_(edge, "pump on for more than " + std::to_string(kLongestPulse) + " clocks");
   }
 
   long preset_fell() const { return preset_fell_; }
 
+  // EN and ACQ as the state sees them on this edge: sampled kControlStages edges before
+  const DetectorInputs& synchronised(long edge) const {
+    return history_[(edge - DetectorModel::kControlStages) % history_.size()];
+  }
+
  private:
+  static constexpr long kLongestPulse = 8;
+
   static bool gap(const Comparators& c) { return !c.p && !c.n; }
   static bool overlap(const Comparators& c) { return c.p && c.n; }
 
@@ -80,8 +90,7 @@ class RuleChecker {
     fast_ = out.fast;
     start_ = edge;
 
-    const DetectorInputs& now = history_[edge % history_.size()];
-    if (!now.en) fail_(edge, "pulse started with EN low");
+    if (!synchronised(edge).en) fail_(edge, "pulse started with the synchronised EN low");
 
     // the decision's sample went through two synchroniser stages
     long sampled = edge - DetectorModel::kSynchroniserStages;
