@@ -21,7 +21,14 @@ fi
 
 logs=$out/logs/ihp-sg13g2/gleq_pd_pair/base
 reports=$out/reports/ihp-sg13g2/gleq_pd_pair/base
-gds=$out/results/ihp-sg13g2/gleq_pd_pair/base/6_final.gds
+results=$out/results/ihp-sg13g2/gleq_pd_pair/base
+gds=$results/6_final.gds
+
+# Flops that EN (in[6]) reaches before any flop, in the synthesised netlist: its synchroniser's first stage
+# alone, unless EN reaches the state unsynchronised.
+en_flops=$(PYTHONPATH="$root" python3 -m gleq.measure.fanout "$results/1_2_yosys.v" --port 'in[6]' --name en_flops \
+  --liberty "$flow_home/platforms/ihp-sg13g2/lib/sg13g2_stdcell_typ_1p20V_25C.lib") ||
+  { echo "no count of the flops on EN from $results/1_2_yosys.v" >&2; exit 1; }
 
 # The kit's main rules. Density is left out, as a rule of the whole chip after fill that a block this small
 # can't meet alone, and so are the extra rules, which the kit calls unverified and which double the time.
@@ -82,3 +89,4 @@ print(f"setup_slack_ns = {setup:.4f}")
 print(f"hold_slack_ns = {hold:.4f}")
 print(f"drc_violations = {routed + markers}")
 EOF
+echo "$en_flops"
