@@ -16,20 +16,29 @@ foreach step 0 0.3 -0.06 -0.3
   let iq = (i(vdo) + i(vso)) * 10 / 21 * 1e6
   set iq_now = "$&iq"
   ac dec 20 1k 300meg
+  echo "hold offset $step V, load $load ohm, iq $iq_now uA"
+  * the loop gain of each case, for gleq.measure.pm
   let loop_db = db(-v(out) / v(fb))
   let loop_deg = 180 / pi * cph(-v(out) / v(fb))
-  * a failed measure keeps its old value: the sentinel makes one show as a margin of -820 deg
-  let phase_at_ugf = -1e3
-  meas ac ugf when loop_db=0 fall=1
-  meas ac phase_at_ugf find loop_deg when loop_db=0 fall=1
-  * the highest gain wherever the phase lies beyond -180 deg; -200 dB where it never does
-  let beyond = loop_deg lt -180
-  let gain_beyond = loop_db * beyond - 200 * (1 - beyond)
-  meas ac peak_db max gain_beyond
-  echo "hold offset $step V, load $load ohm, iq $iq_now uA"
-  let pm_ac_deg = 180 + phase_at_ugf
-  let gm_db = -peak_db
-  print pm_ac_deg gm_db
+  set wr_vecnames
+  set wr_singlescale
+  if $step = 0
+    set point = preset
+  end
+  if $step = 0.3
+    set point = above
+  end
+  if $step = -0.06
+    set point = edge
+  end
+  if $step = -0.3
+    set point = below
+  end
+  if $load = 250
+    wrdata loop_{$point}_loaded.txt loop_db loop_deg
+  else
+    wrdata loop_{$point}_unloaded.txt loop_db loop_deg
+  end
 end
 end
 .endc

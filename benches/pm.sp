@@ -44,21 +44,16 @@ foreach load 250 1e9
   let iq_op_ua = (i(vdo) + i(vso)) * 10 / 21 * 1e6
   print iq_op_ua
   ac dec 40 1k 300meg
+  * the loop gain of each case, for gleq.measure.pm and the datasheet's curve
   let loop_db = db(-v(out) / v(fb))
   let loop_deg = 180 / pi * cph(-v(out) / v(fb))
-  * a failed measure keeps its old value: the sentinels make one fail the row instead
-  let ugf = -1
-  let phase_at_ugf = -1e3
-  meas ac ugf when loop_db=0 fall=1
-  meas ac phase_at_ugf find loop_deg when loop_db=0 fall=1
-  let pm_deg = 180 + phase_at_ugf
-  let ugf_mhz = ugf / 1e6
-  echo "half-load $load ohm"
-  print pm_deg ugf_mhz
-  * for the datasheet's loop-gain curve
   set wr_vecnames
   set wr_singlescale
-  wrdata loop_{$load}.txt loop_db loop_deg
+  if $load = 250
+    wrdata loop_loaded.txt loop_db loop_deg
+  else
+    wrdata loop_unloaded.txt loop_db loop_deg
+  end
 end
 .endc
 .end

@@ -57,17 +57,21 @@ foreach load 250 1e9
     print iq_high_ua
   end
   ac dec 40 1k 300meg
+  * the loop gain of each case, for gleq.measure.pm
   let loop_db = db(-v(out) / v(fb))
   let loop_deg = 180 / pi * cph(-v(out) / v(fb))
-  * a failed measure keeps its old value: the sentinels make one fail the row instead
-  let ugf = -1
-  let phase_at_ugf = -1e3
-  meas ac ugf when loop_db=0 fall=1
-  meas ac phase_at_ugf find loop_deg when loop_db=0 fall=1
-  let pm_deg = 180 + phase_at_ugf
-  let ugf_mhz = ugf / 1e6
-  echo "end $at (1 low, 0 high), half-load $load ohm"
-  print pm_deg ugf_mhz
+  set wr_vecnames
+  set wr_singlescale
+  if $at = 1
+    set end = low
+  else
+    set end = high
+  end
+  if $load = 250
+    wrdata loop_{$end}_loaded.txt loop_db loop_deg
+  else
+    wrdata loop_{$end}_unloaded.txt loop_db loop_deg
+  end
 end
 end
 .endc

@@ -5,6 +5,8 @@ from dataclasses import dataclass
 
 import numpy as np
 
+from gleq.measure import pm
+from gleq.measure.waveform import MeasureError
 from gleq.model.output_stage import FitError
 
 
@@ -34,19 +36,12 @@ class LoopGain:
         return np.exp(magnitude + 1j * phase)
 
     def unity(self):
-        """The first frequency where |T| falls through 1, and the phase margin there (deg)."""
-        magnitude = np.log(np.abs(self.value))
-        falls = np.nonzero((magnitude[:-1] > 0) & (magnitude[1:] <= 0))[0]
-        if len(falls) == 0:
-            raise FitError("|T| never falls through 1")
-        i = falls[0]
-        log_f = np.log(self.frequency)
-        share = magnitude[i] / (magnitude[i] - magnitude[i + 1])
-        frequency = math.exp(log_f[i] + share * (log_f[i + 1] - log_f[i]))
-        phase = np.unwrap(np.angle(self.value))
-        at_unity = phase[i] + share * (phase[i + 1] - phase[i])
-        # as the pm bench: 180 deg plus the continuous phase of -v(out)/v(fb), which starts near 0 deg
-        return frequency, 180 + math.degrees(at_unity)
+        """The unity-gain frequency and the phase margin (deg), by the pm bench's own measurement."""
+        try:
+            found = pm.margins(self.frequency, self.value)
+        except MeasureError as error:
+            raise FitError(str(error)) from None
+        return found.unity_hz, found.phase_deg
 
     def gain_db(self, frequency):
         return 20 * math.log10(abs(complex(self.at(frequency))))

@@ -56,7 +56,7 @@ def startup(spec, out):
 def loop_gain(spec, out):
     fig, (gain, phase) = figure(6, 4.4, rows=2)
     for corner in CORNERS:
-        data = read_table(spec / "pm" / corner / "loop_250.txt", ["frequency", "loop_db", "loop_deg"])
+        data = read_table(spec / "pm" / corner / "loop_loaded.txt", ["frequency", "loop_db", "loop_deg"])
         gain.semilogx(data["frequency"], data["loop_db"], linewidth=1, label=corner)
         phase.semilogx(data["frequency"], data["loop_deg"], linewidth=1, label=corner)
     gain.set_ylabel("loop gain (dB)")
