@@ -145,8 +145,44 @@ def test_sweep_cut_before_the_crossing_fails():
 
 
 def test_loop_that_never_reaches_one_fails():
-    with pytest.raises(MeasureError, match="outside the loop's band"):
+    with pytest.raises(MeasureError, match="never reaches 1"):
         pm.margins(FREQUENCY, poles(0.5, 1e3))
+
+
+def band_pass(gain, fa, fb, fc):
+    s = 1j * FREQUENCY
+    return gain * (s / fa) / ((1 + s / fa) * (1 + s / fb) * (1 + s / fc))
+
+
+def band_pass_margin(gain, fa, fb, fc):
+    # |T| falls through 1 once above the passband: bisection on the closed form, then its phase there
+    def level(f):
+        return gain * (f / fa) / math.sqrt((1 + (f / fa) ** 2) * (1 + (f / fb) ** 2) * (1 + (f / fc) ** 2))
+    low, high = math.sqrt(fa * fb), 1e9
+    for _ in range(200):
+        middle = math.sqrt(low * high)
+        low, high = (middle, high) if level(middle) > 1 else (low, middle)
+    phase = 90 - math.degrees(math.atan(low / fa) + math.atan(low / fb) + math.atan(low / fc))
+    return low, 180 + phase
+
+
+def test_loop_that_starts_below_unity_takes_its_margin_where_it_falls():
+    # a local loop inside a larger one: |T| rises through 1 as the larger loop's gain falls, then falls again
+    found = pm.margins(FREQUENCY, band_pass(30, 1e5, 2e6, 2e7))
+    unity, margin = band_pass_margin(30, 1e5, 2e6, 2e7)
+    assert found.unity_hz == pytest.approx(unity, rel=3e-3)
+    assert found.phase_deg == pytest.approx(margin, abs=0.2)
+
+
+def test_phase_below_unity_is_counted_from_the_first_crossing():
+    # positive feedback below unity at the lowest frequencies, its phase just under +180 deg in one case and
+    # just over -180 deg in the other, leaves the margin near the band-pass loop's own in both
+    loop = band_pass(30, 1e5, 2e6, 2e7)
+    plain = pm.margins(FREQUENCY, loop).phase_deg
+    for offset in (-0.05 + 0.01j, -0.05 - 0.01j):
+        start = math.degrees(np.angle(loop[0] + offset))
+        assert abs(start) > 160
+        assert pm.margins(FREQUENCY, loop + offset).phase_deg == pytest.approx(plain, abs=3)
 
 
 def test_nan_and_falling_frequencies_fail():

@@ -1,10 +1,11 @@
 """Phase and gain margins of a feedback loop from the loop gain T(f) of an AC run.
 
-T is the return ratio at the loop's break, positive at low frequency for negative feedback, so the phase
-margin is 180 deg plus T's continuous phase where |T| passes through 1. The gain margin is the least
-attenuation of T wherever its phase lies beyond -180 deg. A bench writes T either as magnitude and phase
-(loop_db, loop_deg) or as the two ratios of a double injection at the break (tv, ti), which give T exactly
-where the two sides of the break load each other.
+T is the return ratio at the loop's break, positive at low frequency for negative feedback. The phase margin
+is 180 deg plus T's continuous phase where |T| passes through 1, the least over every crossing; the gain margin
+is the least attenuation of T wherever its phase lies beyond -180 deg. A loop nested in a larger one may start
+below unity and rise through it, as the larger loop's gain falls away. A bench writes T either as magnitude and
+phase (loop_db, loop_deg) or as the two ratios of a double injection at the break (tv, ti), which give T
+exactly where the two sides of the break load each other.
 """
 
 import argparse
@@ -18,8 +19,8 @@ import numpy as np
 
 from gleq.measure.waveform import MeasureError, guarded, read_table
 
-# the sweep must start inside the loop's band with the phase of negative feedback: 0 deg, less the lag of
-# poles below the first frequency
+# where the sweep starts above unity, the phase of negative feedback: 0 deg, less the lag of poles below the
+# first frequency
 START_PHASE_DEG = (-135.0, 90.0)
 
 
@@ -61,12 +62,11 @@ def margins(frequency, loop):
     frequency, loop = check_loop(frequency, loop)
     level = np.log(np.abs(loop))
     phase = np.degrees(np.unwrap(np.angle(loop)))
-    if level[0] <= 0:
-        raise MeasureError(f"|T| is {np.exp(level[0]):.3g} at {frequency[0]:.4g} Hz, the lowest: the sweep starts "
-                           "outside the loop's band")
-    if not START_PHASE_DEG[0] <= phase[0] <= START_PHASE_DEG[1]:
-        raise MeasureError(f"T's phase is {phase[0]:.1f} deg at {frequency[0]:.4g} Hz, the lowest: not negative "
-                           "feedback there")
+    if level[0] > 0 and not START_PHASE_DEG[0] <= phase[0] <= START_PHASE_DEG[1]:
+        raise MeasureError(f"T's phase is {phase[0]:.1f} deg at {frequency[0]:.4g} Hz, the lowest, where |T| exceeds "
+                           "1: not negative feedback there")
+    if not np.any(level > 0):
+        raise MeasureError(f"|T| never reaches 1 from {frequency[0]:.4g} to {frequency[-1]:.4g} Hz")
     log_f = np.log(frequency)
 
     # every crossing of |T| = 1; the first fall is the loop's unity-gain frequency
@@ -76,14 +76,19 @@ def margins(frequency, loop):
         raise MeasureError(f"|T| never falls through 1 up to {frequency[-1]:.4g} Hz")
     share = level[crossings] / (level[crossings] - level[crossings + 1])
     unity_log_f = log_f[crossings] + share * (log_f[crossings + 1] - log_f[crossings])
-    unity_phase = phase[crossings] + share * (phase[crossings + 1] - phase[crossings])
     first_fall = np.nonzero(level[crossings] > 0)[0][0]
+
+    # below unity the phase has no meaning of its own, so a sweep that starts there takes its phase from the
+    # first crossing, within +/-180 deg
+    if level[0] <= 0:
+        first = phase[crossings[0]] + share[0] * (phase[crossings[0] + 1] - phase[crossings[0]])
+        phase = phase - 360 * math.ceil((first - 180) / 360)
+    unity_phase = phase[crossings] + share * (phase[crossings + 1] - phase[crossings])
 
     # gain beyond -180 deg: the sampled points there and the interpolated edges of each such stretch
     beyond = phase < -180
     gains = list(level[beyond])
-    edges = np.nonzero(beyond[:-1] != beyond[1:])[0]
-    for i in edges:
+    for i in np.nonzero(beyond[:-1] != beyond[1:])[0]:
         part = (-180 - phase[i]) / (phase[i + 1] - phase[i])
         gains.append(level[i] + part * (level[i + 1] - level[i]))
     gain_db = -20 / math.log(10) * max(gains) if gains else math.inf
