@@ -14,6 +14,14 @@ xmref ry pb vdd vdd sg13_hv_pmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20
 xmd3 ry ry vss vss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ takes the deficit; off while mp carries more than 100 uA
 xmcl out ry vss vss sg13_hv_nmos w=20u l=0.5u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u $ 20x the deficit, 100 uA at most against the pair's 24 uA
 
+* lead-lag at the clamp's gate: the clamp's own loop has a gain of about 28 where rc2 sets the output's impedance,
+* and poles near 20 MHz at ry and the output, so without the network it keeps only 1 to 34 degrees of phase margin
+* where it carries the output device. With xmd3's resistance (about 200 kohm at the knee) it makes a pole near
+* 100 kHz and a zero at 830 kHz. It hangs on ry rather than in series with the gate, since a gate behind a
+* resistor stops the operating point at some corners.
+xrl ry ryc vss rppd w=0.5u l=57u $ 29 kohm: the zero, and above it the loop's gain cut by 29k / (29k + 1/gm3), 1/8 at the knee
+xcl ryc vss cap_cmim w=66.3u l=66.3u $ 6.6 pF
+
 * estimated wire load
 cout out vss 30f
 .ends
