@@ -122,10 +122,16 @@ the loop rests between the two comparators' thresholds, a window of about 2.5% o
 step when Iq leaves it. With ACQ low the detector starts with the fine step; this suits a restart from a
 known state.
 
-EN low freezes the charge pumps: no new pulse starts (one already running finishes, at most 4 us), and HOLD
-droops by its leakage. EN is meant for tests. EN and ACQ reach the detector's registers without a synchroniser
-and are timed as static inputs: change them only while RST_N is low. A change while the clock runs is not
-timed and can leave a register metastable.
+EN and ACQ may change at any time. Both pass one two-flop synchroniser, shared by the two detectors and cleared
+while RST_N is low, and only the synchronised copies reach the detectors' state, so EN and ACQ act two clocks
+(1 us) after they change. UP, DN and FAST are registered outputs that can be high only while a pulse runs. EN low
+takes effect at a pulse boundary: a pulse already running finishes (at most 8 clocks, 4 us), and no new pulse
+starts while the synchronised EN is low. ACQ is read once, as PRESET falls after reset.
+
+With EN low HOLD droops by the leakage of the pump's and the preset's switches. The droop bench floats the hold
+path of gleq_cp and gleq_buf from 0.3 V above and below the replica's level at ff and 105 C, the leakiest
+crossing, and converts HOLD's drift into Iq with that corner's sensitivity d ln(Iq)/d HOLD. EN is meant for
+tests and for short freezes.
 
 ## Application notes
 

@@ -341,3 +341,49 @@ Each entry is a failure met while designing GLEQ: what was seen, why, and what w
 - Cause: that sample is still acquiring 70 to 90 us after reset; the model's power-ups also reach 98 us to
   settle.
 - Fix: the idle bench stays at 120 us (window 100 to 120 us), and CI's time stays over its aim (README).
+
+## Error amplifiers' minimum-current loops close to oscillation
+- Symptom: the AC loop gain of each error amplifier's minimum-current loop (minimum_loop, double injection at the
+  replica's gate, the clamp carrying its output device) gave 4.21 deg at tt, 8.67 at ss_hot, 3.21 at ss_cold and
+  1.46 at ff_cold. A kick in a transient run at ff_cold rang near 100 MHz for about 500 ns.
+- Cause: above Cc2's zero (about 6 MHz) the nulling resistor Rc2 sets the impedance at GP and GN, where the
+  clamp's loop still has a gain of about 28, and the poles at ry and at the output gate lie near 20 MHz.
+- Fix: a lead-lag from ry to the clamp's rail in gleq_ea_p and gleq_ea_n (29 kohm rppd and 6.6 pF): with xmd3's
+  resistance a pole near 100 kHz and a zero at 830 kHz. pm_ea_clamp is now 67.33 to 79.20 deg over the four
+  corners, and the main loop gained margin where the clamps carry it (pm_range at ss_hot from 54.07 to 65.98 deg;
+  the loop bench at the clamp edge from 45.18 to 60.90 deg or more), all from `signoff sim signoff/gleq.toml
+  BENCH --corner C`.
+
+## A resistor in series with the clamp's gate stopped operating points
+- Symptom: the first form of that network put 830 kohm of rhigh in series with the clamp's gate. The loop bench at
+  ss_cold then failed its operating point ("Transient op failed, timestep too small") with HOLD 0.3 V below its
+  preset and no load, and pm at tt fell back to a transient operating point at 207 uA. The same values in rppd
+  converged but lost 20 to 30 deg to the long resistor's distributed capacitance.
+- Cause: not found. A gate behind a large resistor pulled by gmin stepping towards ground would turn ea_n's PMOS
+  clamp fully on, but that was not confirmed.
+- Fix: the network hangs on ry as a shunt and the gate stays on ry, so the DC circuit is the one before.
+
+## The P comparator's clamp runs out of range above three times the target
+- Symptom: the clamp_loop bench found no unity crossing with the output PMOS at 2 mA (tt) and 1 mA (ss corners):
+  py sits near 0.1 V and px rises 0.25 to 0.5 V.
+- Cause: xpmfp's n-well is at VDD, so its threshold rises with the body effect: at ss_hot it needs py at 0.4 V
+  to sink 7 uA of excess.
+- Fix: none, since the comparator still reads correctly there and the loop rests within 3% of the target. The
+  clamp_loop bench runs up to three times the target current.
+
+## Droop read from an operating point is round-off
+- Symptom: the current of the source that held HOLD in .op jumped between -6 and -129 fA over a 10 mV sweep, and
+  changed with abstol.
+- Cause: the kit's cap_cmim puts 55 mohm (18 S) in series with a capacitor that is open at DC, and the round-off
+  on that node is about 50 fA, as large as the leakage. With ideal capacitors the sweep was smooth at -63 fA.
+- Fix: the droop bench takes HOLD's drift from a least-squares slope of a 10 ms transient and prints its ratio to
+  the same run at a hundredth of reltol and a thousandth of vntol (row droop_solver). ngspice's sw switch stays
+  open in AC whatever its control, so HOLD's start source is joined by a behavioural conductance that falls to
+  zero at 10 us; a tight abstol broke the half's operating point, so the half is searched at the configuration's
+  tolerances and switched off before they are tightened.
+
+## make driver failed on a fresh clone
+- Symptom: `make driver` in a new clone stopped with "layout of gleq_core: there is no file
+  build/gds/gleq_core.gds" for idle and thd.
+- Cause: every driver row runs the extracted core, but the target never drew it, and CI never ran the target.
+- Fix: `driver` depends on `layout`, and .ci/run runs `make driver` on its clean clone before `make test`.
