@@ -138,6 +138,24 @@ def test_detector_steps_fast_then_halves_at_the_reversal():
     assert len([pulse for pulse in pulses if pulse[0] == "up"]) >= 5
 
 
+@pytest.mark.parametrize("settled", [6, 20])
+def test_en_acts_two_clocks_after_it_changes(settled):
+    def first_up(rise):
+        detector = quiescent_loop.Detector(acq=False, en=False)
+        detector.edge(False, False, rst_n=False)
+        for n in range(60):
+            detector.en = n >= rise
+            detector.edge(False, False)
+            if detector.up:
+                return n
+        return None
+
+    # with EN high from the start the wait after reset ends first; a later EN adds its two synchroniser clocks
+    # to the four of the wait that EN low holds
+    assert first_up(0) == 6
+    assert first_up(settled) == settled + 2 + 4
+
+
 def test_fine_step_moves_hold_by_half_a_millivolt_a_clock():
     plant = quiescent_loop.Plant(iq_preset=150e-6, slope_per_v=25.0, trip_p=197.5e-6, trip_n=202.5e-6)
     trace = quiescent_loop.simulate(plant, stop=20e-6, acq=False)

@@ -14,10 +14,12 @@ NEXT_CLOCKS = {FAST: 8, GEAR8: 4, GEAR4: 2}
 
 
 class Detector:
-    """gleq_pd clock by clock, register for register (rtl/gleq_pd.sv)."""
+    """gleq_pd clock by clock, register for register (rtl/gleq_pd.sv), behind gleq_pd_pair's synchroniser of EN
+    and ACQ."""
 
     def __init__(self, acq=True, en=True):
         self.acq, self.en = acq, en
+        self.en_sync, self.acq_sync = [0, 0], [0, 0]
         self.reset_sync = [0, 0]
         self.cmpp_sync = [0, 0]
         self.cmpn_sync = [0, 0]
@@ -31,10 +33,14 @@ class Detector:
     def edge(self, cmpp, cmpn, rst_n=True):
         """One rising clock edge with the comparators' levels at that edge."""
         if not rst_n:
+            self.en_sync, self.acq_sync = [0, 0], [0, 0]
             self.reset_sync = [0, 0]
             self.cmpp_sync, self.cmpn_sync = [0, 0], [0, 0]
             self.clear()
             return
+        en, acq = self.en_sync[1], self.acq_sync[1]
+        self.en_sync = [int(self.en), self.en_sync[0]]
+        self.acq_sync = [int(self.acq), self.acq_sync[0]]
         reset_n = self.reset_sync[1]
         self.reset_sync = [1, self.reset_sync[0]]
         if not reset_n:
@@ -46,14 +52,14 @@ class Detector:
         self.cmpn_sync = [int(cmpn), self.cmpn_sync[0]]
 
         acq_over = self.acq_timer == ACQ_CLOCKS
-        ready = self.en and not self.pulsing and self.count == 0
+        ready = en and not self.pulsing and self.count == 0
         decide_up, decide_dn = ready and gap, ready and overlap
         reversal = self.have_last and ((decide_up and not self.last_up) or (decide_dn and self.last_up))
         pulse_clocks = PULSE_CLOCKS.get(self.gear, 1)
 
         gear, preset = self.gear, self.preset
         if preset:
-            gear = FAST if self.acq else FINE
+            gear = FAST if acq else FINE
         elif acq_over:
             gear = FINE
         if not acq_over and not preset:
@@ -67,7 +73,7 @@ class Detector:
             else:
                 self.count -= 1
         elif self.count != 0:
-            if self.en:
+            if en:
                 self.count -= 1
         elif decide_up or decide_dn:
             if reversal and self.gear != FINE and not preset:
