@@ -16,7 +16,7 @@ from pathlib import Path
 from gleq.measure import pm
 from gleq.measure.waveform import MeasureError
 from gleq.model import spice
-from gleq.model.netlist import NetlistError, subckt
+from gleq.model.netlist import NetlistError, half_without, subckt
 from gleq.model.spice import SimulationError
 
 HELD_PORTS = "in out fb vag hold nb pb cmpp cmpn vddo vsso vdd vddd vss"
@@ -76,15 +76,7 @@ def held_half(text):
     A source on HOLD stands in for the pump, as in the main loop's AC benches, and the operating point then
     converges in a third of the time that it takes with the pump's switches in the circuit.
     """
-    header, body = subckt(text, "gleq_half")
-    kept, dropped = [], []
-    for line in body:
-        words = line.split()
-        cell = next((word for word in reversed(words) if "=" not in word), "")
-        (dropped if words[0].lower().startswith("x") and cell in PUMP else kept).append(line)
-    if sorted(line.split()[-1] for line in dropped) != sorted(PUMP):
-        raise NetlistError(f"expected one each of {', '.join(PUMP)} in gleq_half")
-    nodes = {word for line in kept for word in line.split()[1:] if "=" not in word}
+    kept, nodes = half_without(text, PUMP)
     if "hold" not in nodes:
         raise NetlistError("gleq_half has no hold net outside its pump")
     loose = {"up", "dn", "fast", "preset"} & nodes

@@ -42,17 +42,23 @@ def subckt(text, name):
     raise NetlistError(f"{name} has no .ends")
 
 
-def signal_path(path):
-    """gleq_half without its quiescent-current loop, VCORR a port: the main and local loops alone."""
-    header, body = subckt(Path(path).read_text(), "gleq_half")
+def half_without(text, blocks, where="gleq_half"):
+    """gleq_half's lines without its instances of the named blocks, one each, and the nets that the rest uses."""
+    _, body = subckt(text, "gleq_half")
     kept, dropped = [], []
     for line in body:
         words = line.split()
         cell = next((word for word in reversed(words) if "=" not in word), "")
-        (dropped if words[0].lower().startswith("x") and cell in QUIESCENT_LOOP else kept).append(line)
-    if sorted(line.split()[-1] for line in dropped) != sorted(QUIESCENT_LOOP):
-        raise NetlistError(f"{path}: expected one each of {', '.join(QUIESCENT_LOOP)} in gleq_half")
+        (dropped if words[0].lower().startswith("x") and cell in blocks else kept).append(line)
+    if sorted(line.split()[-1] for line in dropped) != sorted(blocks):
+        raise NetlistError(f"{where}: expected one each of {', '.join(blocks)} in gleq_half")
     nodes = {word for line in kept for word in line.split()[1:] if "=" not in word}
+    return kept, nodes
+
+
+def signal_path(path):
+    """gleq_half without its quiescent-current loop, VCORR a port: the main and local loops alone."""
+    kept, nodes = half_without(Path(path).read_text(), QUIESCENT_LOOP, str(path))
     if "vcorr" not in nodes:
         raise NetlistError(f"{path}: no vcorr on the signal path")
     loose = {"hold", "rep", "up", "dn", "fast", "preset"} & nodes
