@@ -2,14 +2,16 @@ Design review
 =============
 
 The plan was reviewed by reading before and during the first design milestone (R1 to R12, then S1 to S3), the
-first landing was reviewed by reading and rerunning it (D1 to D5), and the plan for the corners, the core, the
-model and the logic by reading (P1 to P5). Each row gives the failing case, its severity, the fix (or the reason
+first landing was reviewed by reading and rerunning it (D1 to D5), the plan for the corners, the core, the
+model and the logic by reading (P1 to P5), the second landing by running it as CI does and rerunning its benches
+(E1 to E8), and the plan beyond the specification by reading (Q1 to Q4). Each row gives the failing case, its severity, the fix (or the reason
 for none), the test or run that covers it, and its status with the figures that run gave.
 
-Unless a row names another command, figures come from one whole run of ``signoff run signoff/gleq.toml`` as
-.ci/run calls it on a clean clone of this milestone's tree, a91df86 (every bench at its rows' corners and samples, with
-the extracted gleq_core in both halves and every other block from its schematic, and the faults check), and from
-``signoff run signoff/gleq_core.toml`` for the core.
+Unless a row names another command, figures of R1 to P5, N1 and N2 come from one whole run of ``signoff run
+signoff/gleq.toml`` as .ci/run calls it on a clean clone of a91df86 (every bench at its rows' corners and samples,
+with the extracted gleq_core in both halves and every other block from its schematic, and the faults check), and
+from ``signoff run signoff/gleq_core.toml`` for the core. Figures of E1 to E8, Q1 to Q4 and N3, and those of rows
+that this milestone's changes moved (R12), come from the same two runs in .ci/run on a clean clone of da0338b.
 
 First review
 ------------
@@ -111,13 +113,14 @@ First review
      - major
      - The main loop stays stable over that range; minimum-current clamps in the error amplifiers (N1 below).
      - Row pm_range at tt and ss_hot; reach rows from the ends of HOLD's range; bench loop (gain margin).
-     - Open, listed: pm_range at tt 96.77 deg with the load and 67.38 deg without it at the low end (92.58 and 92.74 uA), 72.78 and 77.48 deg at 2000.0 uA; at ss_hot 98.48 and 54.07 deg (94.68 and 94.88 uA), 68.92 and 73.97 deg at 2000.0 uA (`signoff sim signoff/gleq.toml pm_range`). The margin is lowest without the load at the low end, where the clamps carry
-       the output stage: 54.07 deg at ss_hot against 55. Three recorded attempts (doc/failures.md, "Main loop
-       unstable at a low preset"): clamps at 10x (40.7 deg) and 20x (48.1 deg) in the AC sweep of one half with
-       both clamps engaged, and Rc2 at 34 kohm (51 deg at Iq/10, gain margin lost at ss_cold). Gain margin
-       16.96 dB or more at every corner and offset (loop). Where the clamps take over, 0.06 V below the preset,
-       the loop bench gives 45.18 to 65.75 deg (ff_cold without the load the least), and 50.75 deg at ss_cold
-       with the clamps fully on; listed as pm_clamp_edge.
+     - Closed at tt and ss_hot since the error amplifiers' minimum-current loops were mended (N3, E7). pm_range at tt
+       89.66 deg with the load and 63.02 deg without it at the low end (92.58 and 92.74 uA), 72.78 and 77.48 deg at
+       2,002.7 uA; at ss_hot 111.49 and 65.98 deg (94.68 and 94.88 uA), 68.92 and 73.97 deg at 2,000.2 uA. Before
+       that mend it was 54.07 deg at ss_hot without the load, listed with three recorded attempts (doc/failures.md,
+       "Main loop unstable at a low preset"). Gain margin 16.91 dB or more at every corner and offset (loop). The loop
+       bench where the clamps take over, 0.06 V below the preset, gives 60.90 deg or more at every corner (it was
+       45.18); with the clamps fully on, no load, at ff_cold, a corner that pm_range does not ask for, 53.98 deg,
+       listed as pm_clamp_edge. pm_range at all four corners is a row of the acquisition milestone (E5).
 
 Second review
 -------------
@@ -281,7 +284,135 @@ Review of the plan for the corners, the core, the model and the logic
      - Closed: tests/faults/sense_extra_finger.patch draws MPS with two fingers; LVS sees 60 um against 30 um and
        the faults check counts it caught (`signoff run signoff/gleq_core.toml`).
 
-Changes this milestone brought to the plan
+Review of the second landing
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 22 18 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - E1
+     - The THD bench analysed the first period after the tone started, where the specification asks for two
+       periods from the preset and the second analysed.
+     - minor
+     - Two 10 kHz periods from the preset HOLD, the second analysed.
+     - Row thd at every corner.
+     - Closed: the tone runs from the reset release at 10 us to 210 us and gleq/measure/thd.py analyses 110 to
+       210 us. thd -78.47 (tt), -72.83 (ss_hot), -81.89 (ss_cold) and -83.05 dBc (ff_cold); gain 1.42118 to
+       1.42130. On the waveform of the same run at tt the old window (20 to 120 us) reads 0.01 dB apart.
+   * - E2
+     - The sign-off run may not land on a machine with 2 cores.
+     - major
+     - Cost per simulated microsecond measured and cut at its cause; run lengths from the slowest transistor run.
+     - .ci/run prints each bench's minutes and its wall time; one whole run pinned to two CPUs.
+     - Open, for the acquisition milestone, which cuts the cost. This milestone makes .ci/run print each bench's
+       minutes (gleq/budget.py) and bash's count of its children's CPU time; the README's budget table has the
+       pinned run's figures.
+   * - E3
+     - The frozen loop's droop was never measured, yet the datasheet offers EN low as a mode.
+     - major
+     - A block run of the hold path at the leakiest crossing.
+     - Rows droop and droop_solver (bench droop, ff_cold at 105 C).
+     - Closed: 0.0109 and 0.0110 %/ms with HOLD started 0.3 V above and below the replica's level (limit 2), from
+       a drift of HOLD of about -5 mV/s on 9 pF (about -46 fA) and d ln(Iq)/d HOLD of 21.5 per volt; the drift at
+       a hundredth of reltol and a thousandth of vntol is 0.987 and 0.999 times the first (droop_solver).
+   * - E4
+     - Power-up over mismatch and from far starts has thin or no margin against 200 us.
+     - major
+     - Faster acquisition, each sample's time to 5%, reach at four corners.
+     - Rows settle_mc and reach at four corners.
+     - Open, for the acquisition milestone. reach in this run: 127.23 us (tt) and 168.46 us (ss_hot).
+   * - E5
+     - The main loop's margin where the minimum-current clamps take over was below 55 deg.
+     - major
+     - Compensation that holds 55 deg from the clamp knee to 10 Iq at every corner.
+     - pm_range at four corners; the loop bench at the clamp edge.
+     - Partly closed by N3: pm_range 63.02 deg or more at tt and ss_hot; at the clamp edge 60.90 deg or more at
+       every corner; with the clamps fully on, no load, at ff_cold 53.98 deg (pm_clamp_edge, listed). pm_range at
+       the four corners stays for the acquisition milestone.
+   * - E6
+     - The phase-margin measurement was ngspice's meas inside the decks, not product code with tests.
+     - major
+     - gleq/measure/pm.py as the post of pm, pm_range and loop; the model calls it too.
+     - tests/test_pm.py; the pm rows' figures from the post.
+     - Closed: the post reads each case's loop gain, finds every unity crossing, the phase margin and the gain
+       margin (interpolated at the -180 deg crossing), and prints the worst over halves, loads and HOLD points.
+       Its phase margins equal the decks' old figures at tt to 0.001 deg; the gain margin at tt moves from 24.39 to
+       24.11 dB, since the deck took the nearest sample beyond -180 deg. The model's margin (gleq/model/
+       signal_loop.py) calls the same code: 63.51 deg at tt against the transistors' 63.02. Cases: known two-pole
+       loops, a swapped sign and a factor of 2, worst picks in both orders, and truncated, garbled, missing and
+       never-crossing sweeps, which fail.
+   * - E7
+     - The inner loops' stability was claimed in comments, not shown.
+     - major
+     - An AC loop-gain run of each loop, broken where its comment says, at the four corners; a step response of
+       the extracted core beside the comparators' schematic run.
+     - Rows pm_dump, pm_cmp_clamp and pm_ea_clamp (gleq.toml) and clamp_step (gleq_core.toml).
+     - Closed. Each loop is opened at a gate in a copy of its cell's netlist (gleq/inner_loop.py) and measured by
+       double injection. pm_dump 88.02 to 88.78 deg; pm_cmp_clamp 51.24 to 56.56 deg on the schematic core (claim
+       50), with clamp_step on the extracted core 4.81 to 5.57% overshoot (limit 18%, a two-pole loop's at 50
+       deg) and 135 to 172 ns to settle; pm_ea_clamp was 1.46 to 8.67 deg and is 67.33 to 79.20 deg after N3.
+   * - E8
+     - ``make driver`` failed on a fresh clone: it did not draw the core that every driver row runs.
+     - major
+     - The target draws the core first; .ci/run runs it on its clean clone.
+     - .ci/run's log of ``make driver``.
+     - Closed: ``make driver`` in .ci/run prints idle and THD at tt from the fresh clone (iq_ua 200.16 uA, thd
+       -78.47 dBc).
+
+Review of the plan beyond the specification
+-------------------------------------------
+
+The acquisition milestone closes Q1 to Q3.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 22 18 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - Q1
+     - A large first fast step lands ordinary power-ups at the clamp edge.
+     - major
+     - A growing fast step (8 mV, doubled up to 32 mV, halved at each reversal); the model gets the measured clamp
+       knee, ea_n's pole and the lead zero.
+     - Each half's lowest Iq after reset in idle; pm at the clamp edge; the model's power-ups.
+     - Open, for the acquisition milestone. The margin at the clamp edge is now 60.90 deg or more (E5, N3).
+   * - Q2
+     - The CPU budget does not close with the planned rows.
+     - major
+     - A per-bench table from measured CPU time, settled and pumping; the cost cut at its cause.
+     - .ci/run pinned to two CPUs, each bench's minutes printed.
+     - Open, for the acquisition milestone. .ci/run prints each bench's minutes from this milestone on (E2).
+   * - Q3
+     - Run lengths set from the model end before the transistors settle.
+     - major
+     - Run lengths from the slowest transistor run with 25% margin; the acquisition timer shortened with the gear.
+     - The logic bench's mixed-band landing; each bench's last fast pulse before its window.
+     - Open, for the acquisition milestone.
+   * - Q4
+     - EN low was not a freeze: EN reached the state unsynchronised, and a fall near a decision edge could leave
+       a pump on for the whole freeze.
+     - fatal
+     - EN and ACQ through two flops; UP, DN and FAST only while a pulse runs; EN low at a pulse boundary.
+     - Logic-bench cases dropping EN in every gear; en_flops in the flow; row droop.
+     - Closed: one two-flop synchroniser for EN and one for ACQ serve both halves (rtl/gleq_pd_pair.sv); a pulse
+       runs exactly while UP or DN is high, so no flop of its own can hold the pump on. The logic bench's cases
+       enable_drops (EN dropped at every edge around pulses of the fast, 8, 4, 2 and 1-clock gears) and acq_sync
+       (ACQ changed on each edge around the reset release) pass with the rest: 0 failed checks; fault 4 gives
+       67,091. en_flops 1 in the synthesised netlist (26 with the unsynchronised RTL). Droop: E3.
+
+Changes the milestones brought to the plan
 ------------------------------------------
 
 No reviewer has read these yet; each is written up in doc/failures.md.
@@ -304,7 +435,16 @@ No reviewer has read these yet; each is written up in doc/failures.md.
        5 uA and a 20x pull on the gate below 100 uA. Costs: THD at tt from -79.75 to about -78 dBc, power from
        2.13 to 2.34 mW.
      - pm_range; iq_mc; iq_tt.
-     - See R12; every mismatch sample now starts at 89.9 uA or more.
+     - See R12; every mismatch sample now starts at 77.8 uA or more.
+   * - N3
+     - The error amplifiers' minimum-current loops kept 1.46 to 8.67 deg of phase margin where a clamp carries its
+       output device (E7), and rang near 100 MHz after a kick at ff_cold.
+     - major
+     - A lead-lag from ry to the clamp's rail in gleq_ea_p and gleq_ea_n, 29 kohm rppd and 6.6 pF, hung on ry so
+       that the gate and the DC circuit stay as they were.
+     - pm_ea_clamp; pm_range; the loop bench; every row of the driver.
+     - Closed: pm_ea_clamp 67.33 to 79.20 deg; pm_range at ss_hot from 54.07 to 65.98 deg; thd at tt -78.47 dBc
+       (-78.38 before); iq, settle and power unchanged to the digits printed.
    * - N2
      - The comparators' switched hysteresis stopped runs at comparator edges (D1).
      - major

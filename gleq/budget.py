@@ -146,6 +146,14 @@ def configuration(folder):
     return main, faults
 
 
+def tail_minutes(faults):
+    """Each configuration checks its faults once its own main phase has ended, so the tail is the longest of
+    the configurations' spans, not one span over them all."""
+    names = {part.configuration for part in faults}
+    return max((wall_minutes([part for part in faults if part.configuration == name]) for name in names),
+               default=0.0)
+
+
 def wall_minutes(parts):
     runs = [run for part in parts for run in part.runs]
     return (max(run.end for run in runs) - min(run.start for run in runs)) / 60 if runs else 0.0
@@ -168,20 +176,20 @@ def table(folders):
     def header(kind, last):
         return f"{'configuration':<{first_width}} {kind:<{second_width}} {'runs':>5} {'CPU-minutes':>12} {last:>12}"
 
-    def total(name, parts):
+    def total(name, parts, wall):
         return row(name, "", sum(len(part.own) for part in parts), sum(part.minutes for part in parts),
-                   f"  {wall_minutes(parts):.1f} minutes of wall time")
+                   f"  {wall:.1f} minutes of wall time")
 
     queued = any(run.queued for part in main + faults for run in part.runs)
     lines = [SOURCE, *([QUEUED] if queued else []), header("bench", "longest run")]
     for part in main:
         lines.append(row(part.configuration, part.name, len(part.own), part.minutes, f"{part.longest:>12.2f}"))
-    lines.append(total("main phase", main))
+    lines.append(total("main phase", main, wall_minutes(main)))
     if faults:
         lines.append(header("fault", "wall time"))
         for part in faults:
             lines.append(row(part.configuration, part.name, len(part.own), part.minutes, f"{part.wall:>12.2f}"))
-        lines.append(total("tail, faults", faults))
+        lines.append(total("tail, faults", faults, tail_minutes(faults)))
     return "\n".join(lines)
 
 

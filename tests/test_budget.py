@@ -135,6 +135,17 @@ def test_creation_time_of_a_real_file(tmp_path, monkeypatch):
     assert born is None or abs(born - time.time()) < 60
 
 
+@pytest.mark.parametrize("first, second", [("gleq", "gleq_core"), ("gleq_core", "gleq")])
+def test_tail_is_the_longest_configuration_span(tree, first, second):
+    tool_run(tree / first / "faults/early", "run.log", 100, 160)
+    tool_run(tree / second / "faults/late", "run.log", 1000, 1300)
+    faults = []
+    for name in (first, second):
+        deck_run(tree / name / "spec/idle/tt", 0, 60)
+        faults += budget.configuration(tree / name)[1]
+    assert budget.tail_minutes(faults) == pytest.approx(5.0)
+
+
 def test_missing_folder_fails(tree, capsys):
     assert budget.main([str(tree / "gleq")]) == 1
     assert capsys.readouterr().out.startswith("error: ")

@@ -39,56 +39,67 @@ The comparators end on VDDD, so there is no down-shifter (gleq_lsd).
 
 Every transistor figure comes from a bench in benches/ through `signoff`, with the extracted gleq_core in both
 halves and the other blocks from their schematics (cells/*.spice), on IHP SG13G2 models: one whole run of
-`signoff run signoff/gleq.toml` as .ci/run calls it on a clean clone of a91df86 (its items in build/signoff/gleq/), and
+`signoff run signoff/gleq.toml` as .ci/run calls it on a clean clone of da0338b (its items in build/signoff/gleq/), and
 `signoff run signoff/gleq_core.toml` for the core. signoff's own tables (spec/table.md, values.csv) label the
 rows of gleq.toml "on the schematic", since every block but the core is simulated from its schematic; the core in
 those runs is its extracted netlist.
 
 | figure (limit) | tt | ss_hot | ss_cold | ff_cold | bench |
 |---|---|---|---|---|---|
-| iq, Iq of each output stage (160 to 240 uA) | 200.16 | 202.53 | 202.87 | 200.92 | idle |
-| open-loop Iq at the preset, 8 to 10 us (printed only) | 250.5 | 305.7 | 245.9 | 225.4 | idle |
+| iq, Iq of each output stage (160 to 240 uA) | 200.16 | 202.53 | 202.89 | 200.94 | idle |
+| open-loop Iq at the preset, 8 to 10 us (printed only) | 250.5 | 305.5 | 245.8 | 225.4 | idle |
 | hold_v, each half's settled HOLD (V) | 0.897 | 0.854 | 0.700 | 0.970 | idle |
 | power (at most 6 mW, at tt) | 2.339 | 2.235 | 2.238 | 2.471 | idle |
-| thd, 10 kHz, 3 Vpp differential (at most -60 dBc; stretch -70 at tt) | -78.38 | -72.75 | -81.83 | -83.11 | thd |
-| gain (1.3916 to 1.4484; gain_tt 1.4058 to 1.4342) | 1.42123 | 1.42127 | 1.42130 | 1.42118 | thd |
-| settle, Iq within 5% after the supply ramp (at most 200 us); ripple | 17.22; 0.00% | 18.63; 0.00% | 26.31; 0.00% | 16.73; 0.00% | settle |
-| pm with 250 ohm, the differential-mode share of the load (at least 55 deg) | 63.03 | 59.33 | 75.63 | 64.56 | pm |
-| pm without load, the common mode (deg) | 75.87 | 73.32 | 86.97 | 75.81 | pm |
-| ugf_mhz with the load; without | 0.90; 1.23 | 0.61; 0.85 | 1.12; 1.54 | 1.28; 1.75 | pm |
-| gain_margin over HOLD's range and both loads (at least 10 dB) | 24.39 | 26.62 | 17.39 | 16.96 | loop |
-| reach from HOLD 0.3 V off (at most 200 us); final Iq (uA) | 126.23; 199.15, 202.89 | 167.46; 201.94, 202.70 | not asked | not asked | reach |
+| thd, 10 kHz, 3 Vpp differential, second period (at most -60 dBc; stretch -70 at tt) | -78.47 | -72.83 | -81.89 | -83.05 | thd |
+| gain (1.3916 to 1.4484; gain_tt 1.4058 to 1.4342) | 1.42123 | 1.42126 | 1.42130 | 1.42118 | thd |
+| settle, Iq within 5% after the supply ramp (at most 200 us); ripple | 17.22; 0.00% | 18.64; 0.00% | 26.31; 0.00% | 16.73; 0.00% | settle |
+| pm with 250 ohm, the differential-mode share of the load (at least 55 deg) | 63.02 | 59.32 | 75.62 | 64.56 | pm |
+| pm without load, the common mode (deg) | 75.87 | 73.32 | 88.52 | 75.81 | pm |
+| ugf_mhz with the load; without | 0.90; 1.23 | 0.61; 0.85 | 1.12; 1.55 | 1.28; 1.75 | pm |
+| gain_margin over HOLD's range and both loads (at least 10 dB) | 24.11 | 26.35 | 16.91 | 23.03 | loop |
+| reach from HOLD 0.3 V off (at most 200 us); final Iq (uA) | 127.23; 199.37, 202.54 | 168.46; 202.06, 202.61 | not asked | not asked | reach |
 | bbm_gap, a shifter's break-before-make, the smaller edge (at least 0.3 ns) | 1.10 | 1.75 | 1.21 | 0.73 | lsu |
-| pm_range, low end and 10 Iq, with and without load (at least 55 deg) | 67.38 to 96.77 | 54.07 to 98.48 (missed, listed) | not asked | not asked | pm_range |
+| pm_range, low end and 10 Iq, with and without load (at least 55 deg) | 63.02 to 89.66 | 65.98 to 111.49 | not asked | not asked | pm_range |
+| pm_dump, the pump's dump buffer (at least 45 deg) | 88.48 | 88.78 | 88.53 | 88.02 | dump_loop |
+| pm_cmp_clamp, the comparators' clamp loops, schematic core (at least 50 deg) | 54.43 | 56.56 | 51.37 | 51.24 | clamp_loop |
+| pm_ea_clamp, the error amplifiers' minimum-current loops (at least 45 deg) | 72.43 | 67.33 | 79.20 | 76.27 | minimum_loop |
 | peak current at 0.8 V headroom (at least 3.3 mA) | not asked | 17.76 to 28.77 mA | 19.31 to 58.59 mA | not asked | peak |
 | VCORR less VAG at the preset (+/-2 mV) | -0.013 | -0.026 | 0.008 | -0.006 | buf |
 | attenuation k_inverse (20 to 40) | 31.41 | 31.47 | 31.06 | 31.35 | buf |
-| model_thd, the model's THD less the transistors' at 10 kHz, 3 Vpp (-3 to 3 dB, at tt) | -1.11 (model -79.49, transistors -78.38 dBc) | -1.41 | -1.10 | -0.96 | model |
+| model_thd, the model's THD less the transistors' at 10 kHz, 3 Vpp (-3 to 3 dB, at tt) | -1.13 (model -79.61, transistors -78.47 dBc) | -1.42 | -1.27 | -1.13 | model |
 
 The model_thd figures at ss_hot, ss_cold and ff_cold come from `signoff sim signoff/gleq.toml model --corner C`
-on a91df86 (the runs of `make model-records`), not from the whole run, which holds that row at tt alone.
+on 25139c8 (the runs of `make model-records`), not from the whole run, which holds that row at tt alone.
 
-Mismatch, 30 fixed-seed samples at tt (idle), every one run through: Iq 187.19 to 213.38 uA (iq_mc, 160 to 240),
-offset -3.22 to 5.69 mV (offset_mc, +/-20 mV) and an open-loop Iq from 89.9 uA to 5.94 mA, which the minimum-current clamps keep from falling further. Noise of the rppd attenuator at
-VCORR, 10 kHz, tt: 18.79 nV/rtHz, of which the resistors give 18.66 and the follower 1.33 (buf). settle_late
-(VDDD ramped 20 us after VDD, ss_cold, VDD 3.465 V, VDDD 1.08 V): 8.11 us, HOLD within 0.011 mV of its preset
-until reset ends, final Iq 201.40 uA.
+Mismatch, 30 fixed-seed samples at tt (idle), every one run through: Iq 191.25 to 212.75 uA (iq_mc, 160 to 240),
+offset -3.71 to 5.01 mV (offset_mc, +/-20 mV) and an open-loop Iq from 77.8 uA to 4.06 mA, which the
+minimum-current clamps keep from falling further. Noise of the rppd attenuator at VCORR, 10 kHz, tt: 18.79
+nV/rtHz, of which the resistors give 18.66 and the follower 1.33 (buf). settle_late (VDDD ramped 20 us after VDD,
+ss_cold, VDD 3.465 V, VDDD 1.08 V): 7.95 us, HOLD within 0.011 mV of its preset until reset ends, final Iq 201.40
+uA. droop (EN low, the hold path floating from 0.3 V above and below the replica's level, ff at 105 C): 0.0109
+and 0.0110 % of Iq a millisecond against 2, from about -46 fA of leakage on 9 pF and d ln(Iq)/d HOLD of 21.5 per
+volt; the same drift to within 1.3% at a hundredth of reltol and a thousandth of vntol (droop_solver). The
+comparators' step response on the extracted core (core_step, gleq_core.toml): 4.81 to 5.57% overshoot at the gain
+nodes (clamp_step, at most 18%), 135 to 172 ns to settle.
 
 The phase detector's benches count 0 failed checks (logic): a Verilator bench compares both halves, clock by
 clock, with a reference model written apart from the RTL (benches/logic/detector_model.h) and checks the
 detector's rules on its outputs, over reset, acquisition from Iq/10 and 10 Iq, the 130 us limit, a landing in the
-mixed band followed by droop, EN and ACQ low, the 1.5 us wait, a directed sequence and seeded random sequences
-and plants; the Icarus reset test starts with every input at X and finds no unknown output once reset is
-asserted (35,746 checks). The OpenROAD flow of gleq_pd_pair (flow/run.sh) gives a worst setup slack of 98.74 ns
-and a worst hold slack of 0.091 ns over the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners with a
+mixed band followed by droop, EN and ACQ low, EN dropped at every edge around pulses of each gear, ACQ changed
+around the reset release, the 1.5 us wait, a directed sequence and seeded random sequences and plants; the Icarus
+reset test starts with every input at X and finds no unknown output once reset is asserted (35,746 checks). EN
+and ACQ pass one
+two-flop synchroniser for both halves, and the synthesised netlist has EN on exactly one flop (en_flops = 1).
+The OpenROAD flow of gleq_pd_pair (flow/run.sh) gives a worst setup slack of 98.54 ns and a worst hold slack of
+0.093 ns over the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners with a
 derate of 0.95 early and 1.05 late, on the routed block's parasitics, and 0 violations from the detailed router
 and the kit's KLayout deck (its main rules; the density rules, which belong to the whole chip after fill, and
-the extra rules, which the kit marks as unverified, are left out). Synthesis gives 279 cells, 4,888 um2, in a
+the extra rules, which the kit marks as unverified, are left out). Synthesis gives 274 cells, 4,928 um2, in a
 160 um square die.
 
 Planted faults, each a patch applied to a copy by the faults check: fault 1 (UP and DN swapped at the charge
-pump) takes iq_tt to 7,836 uA; fault 2 (Cc1 drawn at a quarter of its area) takes pm_tt to 29.71 deg; fault 4 (the
-decision decode inverted in gleq_pd) takes logic to 53,810 failed checks; fault 3 (a sense device drawn with two
+pump) takes iq_tt to 7,835 uA; fault 2 (Cc1 drawn at a quarter of its area) takes pm_tt to 29.70 deg; fault 4 (the
+decision decode inverted in gleq_pd) takes logic to 67,091 failed checks; fault 3 (a sense device drawn with two
 fingers) fails LVS in gleq_core.toml.
 
 The drawn core (doc/gleq_core.md): `signoff run signoff/gleq_core.toml` gives SIGNOFF PASS, DRC clean, LVS
@@ -100,58 +111,61 @@ thd_spectrum_tt.png) are drawn by `make plots` from the folders of the whole run
 
 ### CI's budget
 
-CPU-minutes of each bench in the final whole run (.ci/run on a clean clone of a91df86): the sum over its
-corners and samples of each run's time from its folder's files, 8 runs at once on 8 cores, so the times of a
-loaded machine. The budget is 160 CPU-minutes for the main phase and 5 minutes of wall time for the tail after
-it. .ci/run prints this table from the folders of its own run (gleq/budget.py). signoff records no CPU time, so
-each run's time is taken from the first LOG.cmd that signoff writes in the run's folder, as it queues the tool, to
-the folder's newest file.
+CPU-minutes of each bench in the final whole run, .ci/run on a clean clone of da0338b pinned to two CPUs
+(`env -i PATH=/usr/local/bin:/usr/bin:/bin HOME=<empty> taskset -c 0,1 bash .ci/run`): the sum over its corners
+and samples of each run's time from its folder's files. .ci/run prints this table from the folders of its own
+run (gleq/budget.py). signoff records no CPU time, so each run's time is taken from the first tool log that
+signoff writes in the run's folder to the folder's newest file; with two runs on two CPUs that is close to
+CPU time. The aims are 100 minutes of wall time for .ci/run pinned to two CPUs, and a main phase of at most
+60% of 5b74669's CPU-minutes (the acquisition milestone's budget, not yet met).
 
 | bench | runs | CPU-minutes | longest run (min) |
 |---|---|---|---|
-| idle (4 corners and 30 samples) | 34 | 180.4 | 9.2 |
-| thd | 4 | 23.5 | 6.6 |
-| settle | 4 | 21.7 | 5.7 |
-| reach | 2 | 20.3 | 10.7 |
-| loop | 4 | 6.9 | 2.8 |
-| model (block runs beside one transistor THD run) | 1 | 5.8 | 5.8 |
-| settle_late | 1 | 5.7 | 5.7 |
-| pm | 4 | 5.2 | 2.1 |
-| flow (OpenROAD on up to 2 threads, then the kit's DRC) | 1 | 3.1 | 3.1 |
-| pm_range | 2 | 2.6 | 1.3 |
-| logic, lsu, peak, buf | 11 | 0.7 | 0.3 |
-| main phase | 68 | 275.9 | 39.0 minutes of wall time |
-| tail: the faults check (three faults side by side; fault 1's idle run at tt, 5.7 min) | | | 5.7 minutes of wall time |
+| idle (4 corners and 30 samples) | 34 | 160.82 | 8.08 |
+| thd | 4 | 24.24 | 6.67 |
+| reach | 2 | 15.62 | 8.82 |
+| settle | 4 | 14.05 | 3.75 |
+| loop | 4 | 6.66 | 2.24 |
+| model (block runs beside one transistor THD run) | 1 | 5.45 | 5.45 |
+| settle_late | 1 | 4.83 | 4.83 |
+| pm | 4 | 3.75 | 1.25 |
+| core_step (gleq_core.toml) | 4 | 3.43 | 1.03 |
+| flow (OpenROAD, then the kit's DRC) | 1 | 2.73 | 2.73 |
+| core (gleq_core.toml) | 4 | 2.24 | 0.60 |
+| pm_range | 2 | 1.95 | 1.00 |
+| droop | 1 | 1.69 | 1.69 |
+| minimum_loop | 4 | 1.55 | 0.44 |
+| drc (gleq_core.toml) | 1 | 1.03 | 1.03 |
+| logic, dump_loop, clamp_loop, lsu, peak, buf, cells | 21 | 1.55 | 0.48 |
+| main phase | 92 | 251.60 | 122.8 minutes of wall time |
+| tail: the faults check (swap_up_dn 5.11, cc1_quarter 0.84, decode_inverted 0.23, sense_extra_finger 0.04) | 6 | 6.22 | |
 
-.ci/run printed 45 min 30 s, with gleq.toml SIGNOFF OPEN and gleq_core.toml SIGNOFF PASS (which ran beside it).
-Both CI aims are missed: 30 minutes of wall time and 160 CPU-minutes. The co-simulated benches take steps of 10
-ns at most, which ended the runs that stopped (doc/failures.md) and costs their time: the run before it, of
-45b07ef with 50 ns, printed 33 min 59 s with a main phase of 195.3 CPU-minutes (idle 120.7, thd 19.6, reach
-12.9, settle 9.5, settle_late 1.8). A settled run takes the most extra time (settle at tt: 102 s on 5a29fd2 with
-50 ns, 312 s here; idle at tt 116 s and 206 s); a mismatch sample whose pump works to the end, the least (sample
-7: 509 s and 484 s). signoff dispatches runs in the order of the rows,
-locked rows first, so the reach run at tt (10.7 minutes) starts late and ends the main phase. The cuts made
-before: a digital clock in place of a sine on an analog node, phase margins by AC instead of tones, 120 us idle
-runs, a 60 us idle part in thd, one reach run at each corner, xtrtol 7, faults aimed at rows held at tt alone and
-run side by side, the configurations run side by side, and the sizing tables built beside the tests. Shorter
-idle runs do not serve: with 100 us runs (window 80 to 100 us) mismatch sample 7 was still acquiring and read
-362.5 uA.
+That run took 140 min 35 s of wall time (bash's count: 267.6 CPU-minutes of user time), `make driver` 12 min 1
+s of it, with SIGNOFF PASS on both configurations and no run stopped; it exited 1 from a fault in .ci/run's
+last print, since mended. Both aims are missed: 100 minutes pinned, and 60% of 5b74669's main phase. CI's own
+machine, on the same tree with that print still broken, printed a main phase of 312.11 CPU-minutes in 42.3
+minutes of wall time and 56 min 10 s in all (`issues ci`). The co-simulated benches take steps of 10 ns at
+most, which ended the runs that stopped (doc/failures.md) and costs their time: the run of 45b07ef with 50 ns
+printed a main phase of 195.3 CPU-minutes and 3 of its 45 co-simulated runs stopped. A settled run takes the
+most extra time; a mismatch sample whose pump works to the end, the least. signoff dispatches runs in the order
+of the rows, locked rows first. The cuts made before: a digital clock in place of a sine on an analog node,
+phase margins by AC instead of tones, 120 us idle runs, a 60 us idle part in thd, one reach run at each corner,
+xtrtol 7, faults aimed at rows held at tt alone and run side by side, the configurations run side by side, and
+the sizing tables built beside the tests. Shorter idle runs do not serve yet: with 100 us runs (window 80 to 100
+us) mismatch sample 7 was still acquiring and read 362.5 uA.
 
 ## Known problems
 
-- The main loop's phase margin falls under 55 deg where the error amplifiers' minimum-current clamps carry the
-  output stage: 54.07 deg at ss_hot without the load at HOLD 0.3 V below its preset (pm_range, listed), and
-  45.18 to 65.75 deg where the clamps take over (loop bench, listed as pm_clamp_edge); the gain margin is
-  16.96 dB or more everywhere.
+- With the minimum-current clamps fully on (HOLD 0.3 V below its preset) and no load at ff_cold, a corner that
+  pm_range does not ask for, the main loop keeps 53.98 deg (loop bench, listed as pm_clamp_edge); where the
+  clamps take over it keeps 60.90 deg or more at every corner, and the gain margin is 16.91 dB or more everywhere.
+- The P comparator's clamp loop leaves its range above three times the target current (py near 0.1 V); the
+  comparator still reads correctly there, and clamp_loop measures it up to three times the target.
 - At ss_cold the AC benches' operating points come from ngspice's transient fallback (signoff notes it).
-- The model puts THD above -60 dBc from about 54 kHz at tt and 34 kHz at ss_hot (doc/model.md); the
+- The model puts THD above -60 dBc from about 57 kHz at tt and 36 kHz at ss_hot (doc/model.md); the
   specification's limit is at 10 kHz.
-- EN and ACQ enter the phase detector without a synchroniser and must change only while RST_N is low.
-- CI's wall time and CPU budget are missed in the final run: 45 min 30 s and 275.9 CPU-minutes against 30
-  minutes and 160 (the budget table above), the cost of the 10 ns steps that keep every co-simulated run from
-  stopping. The co-simulated runs alone take 251.6 CPU-minutes, at least 31.5 minutes on 8 cores however they are
-  packed, so the aim is out of reach with this simulator and kit model (signoff/pending, ci_time). On a machine
-  with 2 cores the whole run would take more than CI's 120 minutes.
+- CI's wall time and CPU budget are missed (listed as ci_time): .ci/run pinned to two CPUs took 140 min 35 s on
+  a clean clone of da0338b against 100 minutes, with a main phase of 251.6 CPU-minutes (the budget above).
 - A comparator's turnover can still send the solver's iterates away inside one 10 ns step: the probe saw one such
   attempt (380 V, cut back and recovered) in the idle runs of mismatch samples 15 to 18, and none at a
   comparator in samples 1 to 7 with 10 ns steps and the earlier shifters (doc/failures.md). The whole run has no stop; the margin is not proven.
@@ -192,14 +206,15 @@ line is signed off; SIGNOFF OPEN means that everything that failed stands in sig
 | path | what |
 |---|---|
 | cells/ | one block a file (gleq_bias, gleq_stage1, gleq_ea_p, gleq_ea_n, gleq_core, gleq_cp, gleq_buf, gleq_lsu) and the levels gleq_half, gleq |
-| benches/ | ngspice decks: idle, settle, thd, reach, settle_late (co-simulated, through driver.inc); pm, pm_range, loop (AC on one half, through half_ac.inc); buf, peak, lsu, core (blocks); logic/ (the phase detector's Verilator bench with its reference model and rule checker, its Icarus reset test, and run.sh) |
+| benches/ | ngspice decks: idle, settle, thd, reach, settle_late (co-simulated, through driver.inc); pm, pm_range, loop (AC on one half, through half_ac.inc); dump_loop, clamp_loop, minimum_loop (the inner loops, through gleq/inner_loop.py); buf, peak, lsu, droop, core, core_step (blocks); logic/ (the phase detector's Verilator bench with its reference model and rule checker, its Icarus reset test, and run.sh) |
 | rtl/ | gleq_pd.sv (one half's phase detector) and gleq_pd_pair.sv (both halves, one vector, for d_cosim and the flow) |
 | flow/ | the OpenROAD flow of gleq_pd_pair: config.mk, constraint.sdc, its Tcl hooks, and run.sh, which runs it and the kit's DRC |
 | layout/ | gleq_core.py draws the core from the kit's PCells (`make layout`); plot.py renders a GDS to PNG |
 | gleq/model/ | the model (doc/model.md): block decks, output stage, loops, offset, noise; the model bench and its records |
 | gleq/sizing/ | gm/ID and inverter-delay sweeps through ngspice (`make tables`), and the look-up used when sizing |
-| gleq/measure/ | THD and settling from what the decks write |
+| gleq/measure/ | THD, settling, phase and gain margins (pm.py) and step responses from what the decks write; fanout.py, the flops that a port reaches in the synthesised netlist |
 | gleq/plots/ | the THD spectrum and the datasheet's transistor curves |
+| gleq/inner_loop.py, gleq/budget.py | the inner loops' command bench; each bench's minutes of a sign-off run, which .ci/run prints |
 | tools/ | osdi_probe.c, a wrapper of the kit's PSP library that logs runaway solver iterates (`make probe`), and probe_report.py, which sums its logs by block; a diagnostic, used for doc/failures.md, that no check depends on |
 | signoff/ | gleq.toml and gleq_core.toml (configurations), their .limits.toml (locked rows), pending (what is open) |
 | doc/ | datasheet.md, model.md, gleq_core.md (the drawn core), design_review.rst (the review's findings, each with its run and status), failures.md (each design failure: symptom, cause, fix), the plots and the model's records |
@@ -221,8 +236,11 @@ line is signed off; SIGNOFF OPEN means that everything that failed stands in sig
 - The model's distortion takes the local loop's error from a transient block run of the half at 0.75 V peak
   (3 Vpp differential) and divides it by the main loop's |1 + T| at each harmonic; the output stage's own
   harmonics over |1 + T| alone miss the transistors by 26 dB (doc/model.md).
-- EN and ACQ reach the detector's state registers without a synchroniser; the flow times them as static inputs
-  launched by the clock, so they must stay still while the detector runs (doc/datasheet.md).
+- The inner loops (the pump's dump buffer, the comparators' clamp loops, the error amplifiers' minimum-current
+  loops) are opened at a gate in a copy of their cell's netlist by gleq/inner_loop.py, which leaves the cells as
+  drawn and listed, and measured by double injection (a voltage and a current injection at the break), since
+  the two sides of each break load each other. The drawn core's loops are opened in its schematic, and a step
+  response of its extracted netlist stands beside them (core_step).
 - The sizing look-up is a short numpy interpolation over the swept tables (gleq/sizing/lookup.py), not pygmid:
   the tables come from the kit's own PSP models through the same ngspice as the benches, and a 2-D interpolation
   in gm/ID and L is all the sizing needs.

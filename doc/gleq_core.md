@@ -75,5 +75,16 @@ Over 30 fixed-seed mismatch samples at tt on the extracted netlist (`signoff sim
 against the bias diode. Their 3 sigma (9.1% and 6.3%) stands against the plan's 6% for the sense mirror and 6%
 for the threshold, 8.5% together, so the P side is over its share; 30 samples estimate a sigma to about 13%.
 
+The comparators' clamp loops (the gain stage's output py or ny back to the sense node through the clamp devices)
+are measured twice. Their loop gain by AC needs a break, which only the schematic allows, since the extracted
+netlist is flat: the clamp_loop bench of gleq.toml opens the schematic at the clamps' gates and gives 51.24 to
+56.56 deg over the four corners with each output device at none, half, twice and three times the target current
+(row pm_cmp_clamp, at least the 50 deg that the cell's comments claim). On the extracted netlist, benches/core_step.sp
+steps the output devices' current from half the target to twice it and back through the error amplifiers'
+output impedance: py and ny overshoot by 4.81 to 5.57% and settle to 1% in 135 to 172 ns (row clamp_step, at
+most the 18% of a two-pole loop with 50 deg; `signoff sim signoff/gleq_core.toml core_step` at the four
+corners). Above three times the target, the P comparator's clamp leaves its range (py near 0.1 V) and the loop
+gain falls below one; the comparator still reads correctly there.
+
 A planted fault, tests/faults/sense_extra_finger.patch, draws MPS with two fingers; LVS reports its width as
 60 um against 30 um in the schematic, and signoff counts the fault as caught.
