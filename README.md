@@ -142,8 +142,10 @@ CPU time. The aims are 100 minutes of wall time for .ci/run pinned to two CPUs, 
 
 That run took 140 min 35 s of wall time (bash's count: 267.6 CPU-minutes of user time), `make driver` 12 min 1
 s of it, with SIGNOFF PASS on both configurations and no run stopped; it exited 1 from a fault in .ci/run's
-last print, since mended. Both aims are missed: 100 minutes pinned, and 60% of 5b74669's main phase. CI's own
-machine, on the same tree with that print still broken, printed a main phase of 312.11 CPU-minutes in 42.3
+last print, since mended. The mended tree, .ci/run on a clean clone of 712802a unpinned on 8 cores, took 48 min
+57 s (`make driver` 6 min 35 s), with a main phase of 282.91 CPU-minutes in 37.7 minutes of wall time, a tail of
+5.30, SIGNOFF PASS on both configurations, no run stopped, and exit 0. Both aims are missed: 100 minutes
+pinned, and 60% of 5b74669's main phase. CI's own machine, on the same tree with that print still broken, printed a main phase of 312.11 CPU-minutes in 42.3
 minutes of wall time and 56 min 10 s in all (`issues ci`). The co-simulated benches take steps of 10 ns at
 most, which ended the runs that stopped (doc/failures.md) and costs their time: the run of 45b07ef with 50 ns
 printed a main phase of 195.3 CPU-minutes and 3 of its 45 co-simulated runs stopped. A settled run takes the
