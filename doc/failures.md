@@ -387,3 +387,11 @@ Each entry is a failure met while designing GLEQ: what was seen, why, and what w
   build/gds/gleq_core.gds" for idle and thd.
 - Cause: every driver row runs the extracted core, but the target never drew it, and CI never ran the target.
 - Fix: `driver` depends on `layout`, and .ci/run runs `make driver` on its clean clone before `make test`.
+
+## .ci/run exited 1 after a passing sign-off
+- Symptom: .ci/run on a clean clone of da0338b (pinned to two CPUs, and on CI's machine) printed SIGNOFF PASS
+  for both configurations and its budget table, then exited 1.
+- Cause: the CPU-time line read bash's `times` through `read ... < <(...)`; read returned non-zero at the end of
+  its input, and under `set -e` that ended the script.
+- Fix: the line prints the second line of `times` as it stands (712802a); .ci/run on a clean clone of 712802a
+  exited 0.
