@@ -83,7 +83,7 @@ from its bench in the same run.
 | Loop gain at 10 kHz | 250 ohm | 39.2 | 42.1 | 44.9 | dB | model | model |
 | Gain margin | HOLD at its preset, 0.06 V below and 0.3 V either side; both loads | 16.9 | 24.1 | | dB | extracted | loop |
 | Phase margin, Iq held low and at 10 Iq | HOLD 0.3 V below its preset (Iq 92.6 to 94.9 uA), and 2 mA; both loads; tt and ss_hot | 63.0 | 63.0 | 111.5 | deg | extracted | pm_range |
-| Settling of Iq to within 5% | after the supply ramp, reset released at 12 us | 16.7 | 17.2 | 26.3 | us | extracted | settle |
+| Settling of Iq to within 5% | after a 10 us supply ramp, reset released 2 us after it | 16.7 | 17.2 | 26.3 | us | extracted | settle |
 | Settling of Iq to within 5% | HOLD started 0.3 V above or below its preset, tt and ss_hot | | 127.2 | 168.5 | us | extracted | reach |
 | Settling of Iq to within 5% | VDDD 20 us after VDD, ss_cold, 3.465 V | | 8.0 | | us | extracted | settle_late |
 | Iq drift with EN low | HOLD floating 0.3 V above or below the replica's level, ff, 105 C | | | 0.011 | %/ms | schematic | droop |
@@ -112,12 +112,12 @@ run. pm_range is asked at tt and ss_hot only.
 
 ## Power-up, reset, EN and ACQ
 
-At power-up RST_N is held low. While it is low, each phase detector holds PRESET high, and the charge pump
-holds the hold capacitor at the level of a replica of the follower, where VCORR equals VAG within 2 mV. The
-output stage then runs open-loop at the Iq that the error amplifiers' offsets leave: 89.9 uA to 5.94 mA over
-the mismatch samples at tt, where the error amplifiers' minimum-current clamps keep it from falling further. RST_N
-is asserted asynchronously and released synchronously: PRESET falls on the third rising clock edge after RST_N
-rises.
+At power-up RST_N is held low until VDD is within its range and VDDD and CLK are present. While it is low, each
+phase detector holds PRESET high, and the charge pump holds the hold capacitor at the level of a replica of the
+follower, where VCORR equals VAG within 2 mV. The output stage then runs open-loop at the Iq that the error
+amplifiers' offsets leave: 89.9 uA to 5.94 mA over the mismatch samples at tt, where the error amplifiers'
+minimum-current clamps keep it from falling further. RST_N is asserted asynchronously and released
+synchronously: PRESET falls on the third rising clock edge after RST_N rises.
 
 With ACQ high, acquisition starts with fast steps of 8 mV at HOLD, one decision every 1.5 us plus the pulse. At each reversal the step halves, by pulse length, to 4, 2 and 1 mV and then the fine
 step of 0.5 mV. The detector takes the fine step at the latest 130 us after reset, whatever the state. A
@@ -146,8 +146,10 @@ tests and for short freezes.
   (differential mode); both are listed below. The output stage gives 17 mA or more with 0.8 V of headroom.
 - Supply power. The supply power in the table excludes the load current. IREF is counted in it.
 - Supply sequencing. VDDD may come up after VDD: while VDDD is absent, the level shifters hold PRESET asserted
-  and UP, DN and FAST off, so HOLD stays at its preset. Release RST_N once VDDD and CLK are present. A VDDD that
-  rises 20 us after VDD, with reset released once it is up, settles Iq in 8.1 us at ss_cold and 3.465 V.
+  and UP, DN and FAST off, so HOLD stays at its preset. Release RST_N once VDD is within its range and VDDD and
+  CLK are present. A release while VDD is still rising fails the 200 us settling: with a 200 us VDD ramp at
+  ss_cold, Iq is left on the minimum-current clamps. A VDDD that rises 20 us after VDD, with reset released once
+  it is up, settles Iq in 8.1 us at ss_cold and 3.465 V.
 - VAG. VAG feeds stage 1's positive input and the error amplifiers; drive it from 10 ohm or less. The load
   returns to OUTN, not to VAG.
 - Noise. ngspice has no periodic noise analysis and its devices are silent in transient, so the output noise

@@ -395,3 +395,12 @@ Each entry is a failure met while designing GLEQ: what was seen, why, and what w
   its input, and under `set -e` that ended the script.
 - Fix: the line prints the second line of `times` as it stands (712802a); .ci/run on a clean clone of 712802a
   exited 0.
+
+## Reset released during a slow VDD ramp
+- Symptom: with VDD ramped over 200 us at ss_cold and RST_N released at 12 us, Iq sat on the minimum-current
+  clamps 250 us after the ramp, climbing by fine steps; the 200 us settling was missed.
+- Cause: PRESET released HOLD while VDD was too low for the replica and the pump's sources, and the 130 us
+  acquisition timer ended the fast steps before VDD was up. The datasheet allowed that order ("Release RST_N once
+  VDDD and CLK are present"); the settle bench ramps VDD in 10 us, so it never released reset during a ramp.
+- Fix: the datasheet asks for RST_N to be released once VDD is within its range and VDDD and CLK are present,
+  and names the settling row's conditions (10 us ramp, reset released 2 us after it). No circuit change.
