@@ -446,11 +446,11 @@ No reviewer has read these yet; each is written up in doc/failures.md.
      - Closed: pm_ea_clamp 67.33 to 79.20 deg; pm_range at ss_hot from 54.07 to 65.98 deg; thd at tt -78.47 dBc
        (-78.38 before); iq, settle and power unchanged to the digits printed.
    * - N4
-     - A reset released while VDD still rose (200 us ramp, ss_cold) left Iq on the minimum-current clamps.
+     - Reset released during a 200 us VDD ramp left Iq on the clamps at ss_cold.
      - minor
-     - The datasheet's sequencing: RST_N released once VDD is in range and VDDD and CLK are present.
-     - Row settle (reset 2 us after a 10 us ramp).
-     - Closed in the datasheet; no circuit change.
+     - Datasheet: release RST_N once VDD, VDDD and CLK are up.
+     - Row settle.
+     - Closed; documents only.
    * - N2
      - The comparators' switched hysteresis stopped runs at comparator edges (D1).
      - major
