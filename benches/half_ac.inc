@@ -37,3 +37,7 @@ cload out 0 100p
 * a 1e12 ohm shunt from every node to ground: without it, operating points at ss_cold failed (gmin and source
 * stepping both) for some cases, depending on the cases run before; it moves Iq by under 0.01%
 .options rshunt=1e12
+
+* the loop's DC solution has out, s and v1 at VAG: started from zero, Newton, gmin and source stepping failed at
+* ss_cold for some Miller sizes, and ngspice's transient fallback then stopped with the clamps fully on
+.nodeset v(out)={vdd/2} v(xa.s)={vdd/2} v(xa.v1)={vdd/2}

@@ -14,8 +14,8 @@ xean v1 vcorr gn nb pb vdd vss gleq_ea_n
 xcore gp gn out vag nb pb cmpp cmpn vddo vsso vdd vddd vss gleq_core $ output stage, sense devices and both comparators (the drawn core)
 
 * nested Miller compensation, bottom plates on out
-xrc1 n1 c1z vss rppd w=1u l=45u $ nulling resistor, 11.7 kohm
-xcc1 c1z out cap_cmim w=73u l=73u $ outer Miller, 8.0 pF: unity-gain 1.26 MHz with 100 pF
+xrc1 n1 c1z vss rppd w=1u l=56u $ nulling resistor, 14.6 kohm: its zero holds 55 deg at ff and 105 c with bcs parts
+xcc1 c1z out cap_cmim w=81.6u l=81.6u $ outer Miller, 10.0 pF: unity gain 1.2 MHz at tt with 100 pF alone
 xrc2p gp c2pz vss rppd w=1u l=38u $ nulling resistor, 9.9 kohm, a compromise between Iq/10 and 10 Iq
 xcc2p c2pz out cap_cmim w=42u l=42u $ inner Miller, 2.65 pF
 xrc2n gn c2nz vss rppd w=1u l=38u $ nulling resistor, 9.9 kohm
