@@ -12,6 +12,7 @@ signoff/gleq.toml`` as .ci/run calls it on a clean clone of a91df86 (every bench
 with the extracted gleq_core in both halves and every other block from its schematic, and the faults check), and
 from ``signoff run signoff/gleq_core.toml`` for the core. Figures of E1 to E8, Q1 to Q4 and N3, and those of rows
 that this milestone's changes moved (R12), come from the same two runs in .ci/run on a clean clone of da0338b.
+Figures of N5, and those of R12 and E5 that it moved, come from .ci/run on a clean clone of 95c40a0.
 
 First review
 ------------
@@ -113,14 +114,14 @@ First review
      - major
      - The main loop stays stable over that range; minimum-current clamps in the error amplifiers (N1 below).
      - Row pm_range at tt and ss_hot; reach rows from the ends of HOLD's range; bench loop (gain margin).
-     - Closed at tt and ss_hot since the error amplifiers' minimum-current loops were mended (N3, E7). pm_range at tt
-       89.66 deg with the load and 63.02 deg without it at the low end (92.58 and 92.74 uA), 72.78 and 77.48 deg at
-       2,002.7 uA; at ss_hot 111.49 and 65.98 deg (94.68 and 94.88 uA), 68.92 and 73.97 deg at 2,000.2 uA. Before
-       that mend it was 54.07 deg at ss_hot without the load, listed with three recorded attempts (doc/failures.md,
-       "Main loop unstable at a low preset"). Gain margin 16.91 dB or more at every corner and offset (loop). The loop
-       bench where the clamps take over, 0.06 V below the preset, gives 60.90 deg or more at every corner (it was
-       45.18); with the clamps fully on, no load, at ff_cold, a corner that pm_range does not ask for, 53.98 deg,
-       listed as pm_clamp_edge. pm_range at all four corners is a row of the acquisition milestone (E5).
+     - Closed at tt and ss_hot since the error amplifiers' minimum-current loops were mended (N3, E7) and the outer
+       Miller loop resized (N5). pm_range at tt 105.06 deg with the load and 75.06 deg without it at the low end
+       (92.58 and 92.74 uA), 84.78 and 89.72 deg at 2,002.7 uA; at ss_hot 142.44 and 79.22 deg (94.68 and 94.88 uA),
+       80.34 and 85.74 deg at 2,000.2 uA. Before N3 it was 54.07 deg at ss_hot without the load, listed with three
+       recorded attempts (doc/failures.md, "Main loop unstable at a low preset"). Gain margin 14.94 dB or more at
+       every corner and offset (loop). The loop bench gives 68.58 deg or more where the clamps take over, 0.06 V
+       below the preset, and 63.52 deg or more with them fully on (53.98 deg at ff_cold before N5). pm_range at all
+       four corners is a row of the acquisition milestone (E5).
 
 Second review
 -------------
@@ -333,9 +334,9 @@ Review of the second landing
      - major
      - Compensation that holds 55 deg from the clamp knee to 10 Iq at every corner.
      - pm_range at four corners; the loop bench at the clamp edge.
-     - Partly closed by N3: pm_range 63.02 deg or more at tt and ss_hot; at the clamp edge 60.90 deg or more at
-       every corner; with the clamps fully on, no load, at ff_cold 53.98 deg (pm_clamp_edge, listed). pm_range at
-       the four corners stays for the acquisition milestone.
+     - Partly closed by N3 and N5: pm_range 75.06 deg or more at tt and ss_hot; at the clamp edge 68.58 deg or more
+       at every corner, and 63.52 deg or more with the clamps fully on. pm_range at the four corners stays for the
+       acquisition milestone.
    * - E6
      - The phase-margin measurement was ngspice's meas inside the decks, not product code with tests.
      - major
@@ -387,7 +388,7 @@ The acquisition milestone closes Q1 to Q3.
      - A growing fast step (8 mV, doubled up to 32 mV, halved at each reversal); the model gets the measured clamp
        knee, ea_n's pole and the lead zero.
      - Each half's lowest Iq after reset in idle; pm at the clamp edge; the model's power-ups.
-     - Open, for the acquisition milestone. The margin at the clamp edge is now 60.90 deg or more (E5, N3).
+     - Open, for the acquisition milestone. The margin at the clamp edge is now 68.58 deg or more (E5, N5).
    * - Q2
      - The CPU budget does not close with the planned rows.
      - major
@@ -451,6 +452,12 @@ No reviewer has read these yet; each is written up in doc/failures.md.
      - Datasheet: release RST_N once VDD, VDDD and CLK are up.
      - Row settle.
      - Closed; documents only.
+   * - N5
+     - pm 50.94 deg at ff, bcs passives, 105 C, with 250 ohm.
+     - major
+     - Cc1 10 pF, Rc1 14.6 kohm.
+     - Row pm_hot; pm; loop.
+     - Closed: pm_hot 61.04 deg or more.
    * - N2
      - The comparators' switched hysteresis stopped runs at comparator edges (D1).
      - major

@@ -55,10 +55,12 @@ def startup(spec, out):
 # loop gain and phase of one half, with the 250 ohm half-load
 def loop_gain(spec, out):
     fig, (gain, phase) = figure(6, 4.4, rows=2)
-    for corner in CORNERS:
-        data = read_table(spec / "pm" / corner / "loop_loaded.txt", ["frequency", "loop_db", "loop_deg"])
-        gain.semilogx(data["frequency"], data["loop_db"], linewidth=1, label=corner)
-        phase.semilogx(data["frequency"], data["loop_deg"], linewidth=1, label=corner)
+    cases = [(corner, corner) for corner in CORNERS]
+    cases.append(("ff_cold_temp_105_vdd_3.135", "ff, bcs, 105 C, 3.135 V"))
+    for folder, label in cases:
+        data = read_table(spec / "pm" / folder / "loop_loaded.txt", ["frequency", "loop_db", "loop_deg"])
+        gain.semilogx(data["frequency"], data["loop_db"], linewidth=1, label=label)
+        phase.semilogx(data["frequency"], data["loop_deg"], linewidth=1, label=label)
     gain.set_ylabel("loop gain (dB)")
     gain.set_ylim(-40, 80)
     gain.set_title("main loop of one half, 250 ohm, pm bench, extracted core", fontsize=10)

@@ -39,37 +39,38 @@ The comparators end on VDDD, so there is no down-shifter (gleq_lsd).
 
 Every transistor figure comes from a bench in benches/ through `signoff`, with the extracted gleq_core in both
 halves and the other blocks from their schematics (cells/*.spice), on IHP SG13G2 models: one whole run of
-`signoff run signoff/gleq.toml` as .ci/run calls it on a clean clone of da0338b (its items in build/signoff/gleq/), and
+`signoff run signoff/gleq.toml` as .ci/run calls it on a clean clone of 95c40a0 (its items in build/signoff/gleq/), and
 `signoff run signoff/gleq_core.toml` for the core. signoff's own tables (spec/table.md, values.csv) label the
 rows of gleq.toml "on the schematic", since every block but the core is simulated from its schematic; the core in
 those runs is its extracted netlist.
 
 | figure (limit) | tt | ss_hot | ss_cold | ff_cold | bench |
 |---|---|---|---|---|---|
-| iq, Iq of each output stage (160 to 240 uA) | 200.16 | 202.53 | 202.89 | 200.94 | idle |
-| open-loop Iq at the preset, 8 to 10 us (printed only) | 250.5 | 305.5 | 245.8 | 225.4 | idle |
+| iq, Iq of each output stage (160 to 240 uA) | 200.15 | 202.53 | 202.87 | 200.96 | idle |
+| open-loop Iq at the preset, 8 to 10 us (printed only) | 250.4 | 305.5 | 245.8 | 225.4 | idle |
 | hold_v, each half's settled HOLD (V) | 0.897 | 0.854 | 0.700 | 0.970 | idle |
 | power (at most 6 mW, at tt) | 2.339 | 2.235 | 2.238 | 2.471 | idle |
-| thd, 10 kHz, 3 Vpp differential, second period (at most -60 dBc; stretch -70 at tt) | -78.47 | -72.83 | -81.89 | -83.05 | thd |
-| gain (1.3916 to 1.4484; gain_tt 1.4058 to 1.4342) | 1.42123 | 1.42126 | 1.42130 | 1.42118 | thd |
+| thd, 10 kHz, 3 Vpp differential, second period (at most -60 dBc; stretch -70 at tt) | -76.59 | -70.90 | -79.94 | -81.19 | thd |
+| gain (1.3916 to 1.4484; gain_tt 1.4058 to 1.4342) | 1.42118 | 1.42119 | 1.42124 | 1.42115 | thd |
 | settle, Iq within 5% after the supply ramp (at most 200 us); ripple | 17.22; 0.00% | 18.64; 0.00% | 26.31; 0.00% | 16.73; 0.00% | settle |
-| pm with 250 ohm, the differential-mode share of the load (at least 55 deg) | 63.02 | 59.32 | 75.62 | 64.56 | pm |
-| pm without load, the common mode (deg) | 75.87 | 73.32 | 88.52 | 75.81 | pm |
-| ugf_mhz with the load; without | 0.90; 1.23 | 0.61; 0.85 | 1.12; 1.55 | 1.28; 1.75 | pm |
-| gain_margin over HOLD's range and both loads (at least 10 dB) | 24.11 | 26.35 | 16.91 | 23.03 | loop |
-| reach from HOLD 0.3 V off (at most 200 us); final Iq (uA) | 127.23; 199.37, 202.54 | 168.46; 202.06, 202.61 | not asked | not asked | reach |
+| pm with 250 ohm, the differential-mode share of the load (at least 55 deg) | 74.74 | 70.25 | 88.04 | 76.81 | pm |
+| pm_hot, pm at 105 C with the corner's transistors and passives, VDD 3.135; 3.465 V (at least 55 deg) | 65.82; 66.04 | not asked | not asked | 61.04; 61.25 | pm |
+| pm without load, the common mode (deg) | 88.53 | 85.75 | 99.58 | 88.23 | pm |
+| ugf_mhz with the load; without | 0.83; 1.20 | 0.56; 0.80 | 1.11; 1.70 | 1.22; 1.77 | pm |
+| gain_margin over HOLD's range and both loads (at least 10 dB) | 22.08 | 24.26 | 14.94 | 21.07 | loop |
+| reach from HOLD 0.3 V off (at most 200 us); final Iq (uA) | 127.23; 199.38, 202.54 | 168.46; 202.03, 202.62 | not asked | not asked | reach |
 | bbm_gap, a shifter's break-before-make, the smaller edge (at least 0.3 ns) | 1.10 | 1.75 | 1.21 | 0.73 | lsu |
-| pm_range, low end and 10 Iq, with and without load (at least 55 deg) | 63.02 to 89.66 | 65.98 to 111.49 | not asked | not asked | pm_range |
+| pm_range, low end and 10 Iq, with and without load (at least 55 deg) | 75.06 to 105.06 | 79.22 to 142.44 | not asked | not asked | pm_range |
 | pm_dump, the pump's dump buffer (at least 45 deg) | 88.48 | 88.78 | 88.53 | 88.02 | dump_loop |
 | pm_cmp_clamp, the comparators' clamp loops, schematic core (at least 50 deg) | 54.43 | 56.56 | 51.37 | 51.24 | clamp_loop |
-| pm_ea_clamp, the error amplifiers' minimum-current loops (at least 45 deg) | 72.43 | 67.33 | 79.20 | 76.27 | minimum_loop |
+| pm_ea_clamp, the error amplifiers' minimum-current loops (at least 45 deg) | 72.36 | 67.25 | 79.23 | 76.30 | minimum_loop |
 | peak current at 0.8 V headroom (at least 3.3 mA) | not asked | 17.76 to 28.77 mA | 19.31 to 58.59 mA | not asked | peak |
 | VCORR less VAG at the preset (+/-2 mV) | -0.013 | -0.026 | 0.008 | -0.006 | buf |
 | attenuation k_inverse (20 to 40) | 31.41 | 31.47 | 31.06 | 31.35 | buf |
-| model_thd, the model's THD less the transistors' at 10 kHz, 3 Vpp (-3 to 3 dB, at tt) | -1.13 (model -79.61, transistors -78.47 dBc) | -1.42 | -1.27 | -1.13 | model |
+| model_thd, the model's THD less the transistors' at 10 kHz, 3 Vpp (-3 to 3 dB, at tt) | -1.08 (model -77.67, transistors -76.59 dBc) | -1.40 | -1.28 | -1.14 | model |
 
 The model_thd figures at ss_hot, ss_cold and ff_cold come from `signoff sim signoff/gleq.toml model --corner C`
-on 25139c8 (the runs of `make model-records`), not from the whole run, which holds that row at tt alone.
+on 95c40a0 (the runs of `make model-records`), not from the whole run, which holds that row at tt alone.
 
 Mismatch, 30 fixed-seed samples at tt (idle), every one run through: Iq 191.25 to 212.75 uA (iq_mc, 160 to 240),
 offset -3.71 to 5.01 mV (offset_mc, +/-20 mV) and an open-loop Iq from 77.8 uA to 4.06 mA, which the
@@ -98,7 +99,7 @@ the extra rules, which the kit marks as unverified, are left out). Synthesis giv
 160 um square die.
 
 Planted faults, each a patch applied to a copy by the faults check: fault 1 (UP and DN swapped at the charge
-pump) takes iq_tt to 7,835 uA; fault 2 (Cc1 drawn at a quarter of its area) takes pm_tt to 29.70 deg; fault 4 (the
+pump) takes iq_tt to 7,835 uA; fault 2 (Cc1 drawn at a quarter of its area) takes pm_tt to 37.68 deg; fault 4 (the
 decision decode inverted in gleq_pd) takes logic to 67,091 failed checks; fault 3 (a sense device drawn with two
 fingers) fails LVS in gleq_core.toml.
 
@@ -156,15 +157,19 @@ xtrtol 7, faults aimed at rows held at tt alone and run side by side, the config
 the sizing tables built beside the tests. Shorter idle runs do not serve yet: with 100 us runs (window 80 to 100
 us) mismatch sample 7 was still acquiring and read 362.5 uA.
 
+After the outer Miller loop was resized (Cc1 10 pF, Rc1 14.6 kohm), .ci/run on a clean clone of 95c40a0, unpinned
+on 8 cores, took 28 min 41 s, with a main phase of 163.13 CPU-minutes in 21.9 minutes of wall time (idle 97.86,
+thd 18.23, settle 10.64, reach 10.55, pm 5.45 with the four pm_hot runs), a tail of 3.19, SIGNOFF PASS on both
+configurations and no run stopped. No pinned run of that tree was made.
+
 ## Known problems
 
-- With the minimum-current clamps fully on (HOLD 0.3 V below its preset) and no load at ff_cold, a corner that
-  pm_range does not ask for, the main loop keeps 53.98 deg (loop bench, listed as pm_clamp_edge); where the
-  clamps take over it keeps 60.90 deg or more at every corner, and the gain margin is 16.91 dB or more everywhere.
 - The P comparator's clamp loop leaves its range above three times the target current (py near 0.1 V); the
   comparator still reads correctly there, and clamp_loop measures it up to three times the target.
-- At ss_cold the AC benches' operating points come from ngspice's transient fallback (signoff notes it).
-- The model puts THD above -60 dBc from about 57 kHz at tt and 36 kHz at ss_hot (doc/model.md); the
+- At ss_cold a few of the AC benches' operating points still come from ngspice's transient fallback (signoff
+  notes it): in the run of 95c40a0, 3 of the loop bench's 8 points and one of the pm bench's, although
+  benches/half_ac.inc starts out, s and v1 at VAG.
+- The model puts THD above -60 dBc from about 51 kHz at tt and 30 kHz at ss_hot (doc/model.md); the
   specification's limit is at 10 kHz.
 - CI's wall time and CPU budget are missed (listed as ci_time): .ci/run pinned to two CPUs took 140 min 35 s on
   a clean clone of da0338b against 100 minutes, with a main phase of 251.6 CPU-minutes (the budget above).

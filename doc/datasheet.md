@@ -64,25 +64,25 @@ corners (tt: 3.3 V, 27 C; ss_hot: ss, 3.135 V, 105 C; ss_cold: ss, 3.135 V, -40 
 -40 C; passives wcs at ss and bcs at ff) or, where stated, over 30 mismatch samples at tt. The level says whether
 a figure comes from the model, the schematic or the extracted core (gleq_core drawn and extracted in both
 halves, every other block from its schematic). Transistor figures come from one run of `signoff run
-signoff/gleq.toml` (.ci/run on a clean clone of da0338b; benches named in the last column); the model's at tt
+signoff/gleq.toml` (.ci/run on a clean clone of 95c40a0; benches named in the last column); the model's at tt
 from its bench in the same run.
 
 | parameter | conditions | min | typ (tt) | max | unit | level | bench |
 |---|---|---|---|---|---|---|---|
-| Iq, quiescent current of each output stage | loop settled, 90 to 110 us after reset | 200.2 | 200.2 | 202.9 | uA | extracted | idle |
+| Iq, quiescent current of each output stage | loop settled, 90 to 110 us after reset | 200.1 | 200.1 | 202.9 | uA | extracted | idle |
 | Iq over mismatch | 30 samples at tt | 191.3 | | 212.8 | uA | extracted | idle |
-| Iq, open loop at the preset | reset held, 8 to 10 us | 225.4 | 250.5 | 305.5 | uA | extracted | idle |
+| Iq, open loop at the preset | reset held, 8 to 10 us | 225.4 | 250.4 | 305.5 | uA | extracted | idle |
 | Iq, open loop over mismatch | 30 samples at tt | 77.8 | | 4,064 | uA | extracted | idle |
-| THD | 10 kHz, 3 Vpp differential, the second period after the preset | -83.1 | -78.5 | -72.8 | dBc | extracted | thd |
-| THD | 10 kHz, 3 Vpp differential | -84.2 | -79.6 | -74.2 | dBc | model | model |
-| THD | 60 kHz, 3 Vpp differential | -64.4 | -59.3 | -52.9 | dBc | model | model records |
-| Gain, OUTP - OUTN over INP - INN | 10 kHz, 3 Vpp | 1.4212 | 1.4212 | 1.4213 | V/V | extracted | thd |
-| Phase margin, each half | 250 ohm to the bridge's midpoint (differential mode) | 59.3 | 63.0 | 75.6 | deg | extracted | pm |
-| Phase margin, each half | no resistive load (common mode) | 73.3 | 75.9 | 88.5 | deg | extracted | pm |
-| Unity-gain frequency of the main loop | 250 ohm; no load | 0.61; 0.85 | 0.90; 1.23 | 1.28; 1.75 | MHz | extracted | pm |
-| Loop gain at 10 kHz | 250 ohm | 39.2 | 42.1 | 44.9 | dB | model | model |
-| Gain margin | HOLD at its preset, 0.06 V below and 0.3 V either side; both loads | 16.9 | 24.1 | | dB | extracted | loop |
-| Phase margin, Iq held low and at 10 Iq | HOLD 0.3 V below its preset (Iq 92.6 to 94.9 uA), and 2 mA; both loads; tt and ss_hot | 63.0 | 63.0 | 111.5 | deg | extracted | pm_range |
+| THD | 10 kHz, 3 Vpp differential, the second period after the preset | -81.2 | -76.6 | -70.9 | dBc | extracted | thd |
+| THD | 10 kHz, 3 Vpp differential | -82.3 | -77.7 | -72.3 | dBc | model | model |
+| THD | 60 kHz, 3 Vpp differential | -62.6 | -57.5 | -51.4 | dBc | model | model records |
+| Gain, OUTP - OUTN over INP - INN | 10 kHz, 3 Vpp | 1.4212 | 1.4212 | 1.4212 | V/V | extracted | thd |
+| Phase margin, each half | 250 ohm to the bridge's midpoint (differential mode); the four corners, and tt and ff at 105 C, 3.135 and 3.465 V | 61.0 | 74.7 | 88.0 | deg | extracted | pm |
+| Phase margin, each half | no resistive load (common mode); the same corners | 74.6 | 88.5 | 99.6 | deg | extracted | pm |
+| Unity-gain frequency of the main loop | 250 ohm; no load; the same corners | 0.56; 0.80 | 0.83; 1.20 | 1.22; 1.77 | MHz | extracted | pm |
+| Loop gain at 10 kHz | 250 ohm | 37.3 | 40.2 | 43.0 | dB | model | model |
+| Gain margin | HOLD at its preset, 0.06 V below and 0.3 V either side; both loads | 14.9 | 22.1 | | dB | extracted | loop |
+| Phase margin, Iq held low and at 10 Iq | HOLD 0.3 V below its preset (Iq 92.6 to 94.9 uA), and 2 mA; both loads; tt and ss_hot | 75.1 | 75.1 | 142.4 | deg | extracted | pm_range |
 | Settling of Iq to within 5% | after a 10 us supply ramp, reset released 2 us after it | 16.7 | 17.2 | 26.3 | us | extracted | settle |
 | Settling of Iq to within 5% | HOLD started 0.3 V above or below its preset, tt and ss_hot | | 127.2 | 168.5 | us | extracted | reach |
 | Settling of Iq to within 5% | VDDD 20 us after VDD, ss_cold, 3.465 V | | 8.0 | | us | extracted | settle_late |
@@ -95,20 +95,20 @@ from its bench in the same run.
 | VCORR less VAG | HOLD at its preset | -0.026 | -0.013 | 0.008 | mV | schematic | buf |
 | Attenuation HOLD to VCORR, 1/k | 10 kHz | 31.06 | 31.41 | 31.47 | | schematic | buf |
 | Noise at VCORR | 10 kHz, .noise | | 18.8 | | nV/rtHz | schematic | buf |
-| Output noise, differential | 10 kHz, .noise of the signal path and buffer (estimate) | 59.8 | 76.3 | 96.2 | nV/rtHz | model | model |
-| Output noise, differential | 100 Hz to 100 kHz (estimate) | 18.2 | 23.4 | 29.9 | uV rms | model | model |
+| Output noise, differential | 10 kHz, .noise of the signal path and buffer (estimate) | 59.9 | 76.3 | 96.3 | nV/rtHz | model | model |
+| Output noise, differential | 100 Hz to 100 kHz (estimate) | 18.3 | 23.6 | 30.3 | uV rms | model | model |
 | Phase margin, dump buffer of the charge pump | unity feedback on 0.5 pF, HOLD 0.2 V to VAG | 88.0 | 88.5 | 88.8 | deg | schematic | dump_loop |
 | Phase margin, comparators' clamp loops | each output device at 0 to 3 times the target | 51.2 | 54.4 | 56.6 | deg | schematic | clamp_loop |
 | Overshoot of the comparators' gain nodes | output current stepped from half to twice the target and back | 4.8 | 5.5 | 5.6 | % | extracted | core_step (gleq_core.toml) |
-| Phase margin, error amplifiers' minimum-current loops | clamp carrying its output device | 67.3 | 72.4 | 79.2 | deg | schematic | minimum_loop |
+| Phase margin, error amplifiers' minimum-current loops | clamp carrying its output device | 67.2 | 72.4 | 79.2 | deg | schematic | minimum_loop |
 | Phase detector setup slack | slow and fast Liberty corners, 5% derate, 2 MHz | | 98.5 | | ns | routed | flow |
 | Phase detector hold slack | slow and fast Liberty corners, 5% derate | | 0.093 | | ns | routed | flow |
 | Area, gleq_core | one half's output stage and comparators, drawn | | 8,503 | | um2 | layout | gleq_core.toml |
 | Area, gleq_pd_pair | both phase detectors, 274 cells, in a 160 um square die | | 4,928 | | um2 | routed | flow |
 
-Min and max of the model rows are over the four corners from `make model-records`, whose model runs are
-`signoff sim signoff/gleq.toml model --corner C`; the typical figure at tt is also the model bench's in the whole
-run. pm_range is asked at tt and ss_hot only.
+Min and max of the model rows are over the four corners from `make model-records` on 95c40a0, whose model runs
+are `signoff sim signoff/gleq.toml model --corner C`; the typical figure at tt is also the model bench's in the
+whole run. pm_range is asked at tt and ss_hot only.
 
 ## Power-up, reset, EN and ACQ
 
@@ -159,12 +159,12 @@ tests and for short freezes.
 ## Curves
 
 Each curve names the run that made it. The transistor curves are drawn by `make plots` (gleq/plots/) from the
-folders of one whole run of `signoff run signoff/gleq.toml` (`make signoff` on 9ccf6ad, the design of da0338b), the extracted core
-in both halves.
+folders of one whole run of `signoff run signoff/gleq.toml` (.ci/run on a clean clone of 95c40a0), the extracted
+core in both halves.
 
 THD against frequency and amplitude, model, tt (`make model-records`; ss_hot, ss_cold and ff_cold in
 doc/model_thd_ss_hot.png, model_thd_ss_cold.png and model_thd_ff_cold.png, with their CSV). THD rises by about
-25 dB a decade above 10 kHz as the main loop's gain falls, and crosses -60 dBc near 57 kHz at tt and 36 kHz at
+25 dB a decade above 10 kHz as the main loop's gain falls, and crosses -60 dBc near 51 kHz at tt and 30 kHz at
 ss_hot (interpolated between the records' points); at ss_cold and ff_cold it stays below -60 dBc up to 60 kHz. The black square is the transistors' figure of the same model run.
 
 ![model THD at tt](model_thd_tt.png)
@@ -178,8 +178,8 @@ released at 12 us; before that the output stage runs open-loop at its preset.
 
 ![Iq after power-up](iq_startup.png)
 
-Loop gain and phase of one half's main loop with the 250 ohm half-load at each corner, transistors (pm bench,
-AC at the target Iq).
+Loop gain and phase of one half's main loop with the 250 ohm half-load at each corner and at ff with bcs passives,
+105 C and 3.135 V, where the margin is least, transistors (pm bench, AC at the target Iq).
 
 ![loop gain](loop_gain.png)
 
@@ -200,10 +200,5 @@ Layout of gleq_core (doc/gleq_core.md) and the routed gleq_pd_pair (flow/run.sh)
 
 ## Limits not met
 
-These are open in signoff/pending, with their best figures; doc/failures.md records the attempts.
-
-- With the error amplifiers' minimum-current clamps fully on (HOLD 0.3 V below its preset) and no resistive
-  load at ff_cold, the main loop's phase margin is 53.98 deg, below the 55 deg asked at the target Iq (loop
-  bench; pm_range, which asks it at tt and ss_hot, gives 63.0 deg or more). Where the clamps just take over
-  (HOLD 0.06 V below its preset) it is 60.9 deg or more at every corner, and the gain margin stays at 16.9 dB or
-  more. In normal operation Iq sits within 3% of 200 uA, where the margin is 59.3 deg or more.
+None of the specification's limits. signoff/pending lists only CI's wall time on two CPUs, a figure of the
+project's own.

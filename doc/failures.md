@@ -404,3 +404,37 @@ Each entry is a failure met while designing GLEQ: what was seen, why, and what w
   VDDD and CLK are present"); the settle bench ramps VDD in 10 us, so it never released reset during a ramp.
 - Fix: the datasheet asks for RST_N to be released once VDD is within its range and VDDD and CLK are present,
   and names the settling row's conditions (10 us ramp, reset released 2 us after it). No circuit change.
+
+## Main loop short of 55 deg at 105 C with bcs passives
+- Symptom: the pm bench at ff with bcs passives and 105 C gave 50.94 deg (VDD 3.135 V) and 51.12 deg (3.465 V)
+  with the 250 ohm half-load, and tt at 105 C 55.28 deg. The sign-off corners take 105 C only with ss and wcs
+  passives, so no row had run that crossing.
+- Cause: when hot, the output stage and the error amplifiers lose gm and the main loop's non-dominant poles fall.
+  The bcs cap_cmim and rppd make Cc1 and Rc1 small, which raises the outer loop's unity gain towards those poles
+  and moves Rc1's zero above the band where its lead is needed.
+- Fix: Cc1 from 8 to 10 pF and Rc1 from 11.7 to 14.6 kohm, and the row pm_hot (tt and ff_cold at 105 C, VDD
+  3.135 and 3.465 V). Sizes tried, as the worst pm_hot case, the loop bench with the clamps fully on at ff_cold,
+  and the least gain margin (`signoff sim signoff/gleq.toml pm|loop --corner C`):
+
+  | Rc1, Cc1 | pm at ff, 105 C, 3.135 V | clamps fully on, ff_cold | gain margin |
+  |---|---|---|---|
+  | 11.7 kohm, 8 pF (before) | 50.94 | 53.98 | 16.90 |
+  | 17.5 kohm, 8 pF | 58.62 | 54.70 | 13.48 |
+  | 14.6 kohm, 9 pF | 58.12 | 59.62 | stopped at ss_cold (below) |
+  | 13.5 kohm, 10 pF | 59.56 | 64.11 | 15.58 |
+  | 14.6 kohm, 10 pF (kept) | 61.04 | 63.52 | 14.94 |
+  | 13.0 kohm, 11 pF | 61.51 | 67.08 | 15.94, with the nodeset below |
+
+  Rc1 alone costs gain margin, Cc1 alone loop gain at 10 kHz. The kept sizes cost about 1.9 dB of loop gain at
+  10 kHz: THD at ss_hot -70.90 dBc against -72.83 before.
+
+## Operating points of the AC benches at ss_cold
+- Symptom: with four of the eight Miller sizes above, the loop bench at ss_cold stopped ("Transient op failed,
+  timestep too small"), with HOLD 0.3 V below its preset and no load.
+- Cause: from ngspice's zero start, Newton, gmin stepping and source stepping all failed at ss_cold, and the
+  transient fallback, which starts from zero with the supplies on, stopped. Whether it did depended on the sizes.
+  With a supply ramp in the fallback (`optran 1 1 1 10n 20u 10u`) it ran, but to a state with Iq near 9 uA.
+- Fix: a nodeset of out, s and v1 at VAG in benches/half_ac.inc. With it no run of four sizes (before, 13.5
+  kohm with 10 pF, the kept sizes, 13.0 kohm with 11 pF) stopped at any corner; at ss_cold the fallback still
+  finds 3 of the loop bench's 8 points. The figures at ss_cold moved with the start (pm 87.21 to 88.04 deg with
+  the kept sizes).

@@ -89,34 +89,33 @@ are taken as uncorrelated, so the differential density is sqrt(2) times one half
 
 ## Figures
 
-From `signoff sim signoff/gleq.toml model --corner C` at each corner on 25139c8 (the model run of `make model-records`),
+From `signoff sim signoff/gleq.toml model --corner C` at each corner on 95c40a0 (the model run of `make model-records`),
 with the extracted gleq_core and the other blocks from their schematics. Transistor figures are from the same
 run's THD run, or from the README's table where named.
 
 | figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| thd_model_dbc, 10 kHz, 3 Vpp | -79.61 | -74.25 | -83.16 | -84.19 |
-| thd_tran_dbc (transistors, same run) | -78.47 | -72.83 | -81.89 | -83.05 |
-| thd_err_db (limit +/-3 dB at tt) | -1.13 | -1.42 | -1.27 | -1.13 |
-| model_naive_thd_dbc, without the local loop | -52.15 | -49.22 | -53.20 | -55.04 |
-| loop gain at 10 kHz; at 30 kHz (dB) | 42.08; 32.53 | 39.21; 29.65 | 42.87; 33.32 | 44.90; 35.36 |
-| model_pm_deg, 250 ohm (pm bench: 63.02, 59.32, 75.62, 64.56) | 63.51 | 59.90 | 76.19 | 64.94 |
-| model_ugf_mhz (pm bench: 0.90, 0.61, 1.12, 1.28) | 0.90 | 0.62 | 1.13 | 1.30 |
+| thd_model_dbc, 10 kHz, 3 Vpp | -77.67 | -72.29 | -81.22 | -82.33 |
+| thd_tran_dbc (transistors, same run) | -76.59 | -70.90 | -79.94 | -81.19 |
+| thd_err_db (limit +/-3 dB at tt) | -1.08 | -1.40 | -1.28 | -1.14 |
+| model_naive_thd_dbc, without the local loop | -50.23 | -47.31 | -51.28 | -53.12 |
+| loop gain at 10 kHz; at 30 kHz (dB) | 40.16; 30.61 | 37.29; 27.73 | 40.94; 31.40 | 42.98; 33.44 |
+| model_pm_deg, 250 ohm (pm bench: PMBENCH) | 75.19 | 70.77 | 88.59 | 77.16 |
+| model_ugf_mhz (pm bench: UGFBENCH) | 0.84 | 0.56 | 1.13 | 1.23 |
 | gain variation of the output stage over +/-0.75 V | 2.64 | 2.72 | 2.51 | 2.57 |
-| trips, P and N (uA; core bench iq_trip 197.61 to 202.61) | 197.18, 203.45 | 199.49, 204.23 | 197.78, 202.14 | 199.33, 203.86 |
+| trips, P and N (uA; core bench iq_trip 197.61 to 202.61) | 197.18, 203.46 | 199.49, 204.23 | 197.78, 202.13 | 199.33, 203.86 |
 | Iq at the preset, open loop (uA) | 197.87 | 191.87 | 198.25 | 205.42 |
-| model_settle_us after reset; final Iq (uA) | 0; 197.87 | 9.5; 200.52 | 0; 198.25 | 14.0; 202.10 |
+| model_settle_us after reset; final Iq (uA) | 0; 197.87 | 10.0; 200.52 | 0; 198.25 | 14.5; 202.10 |
 | model_reach_us from HOLD +/-0.3 V (reach bench at tt: 127.23) | 119.5 | 121.0 | 120.0 | 120.5 |
 | differential offset, 3 sigma (mV; offset_mc: -3.71 to 5.01 over 30 samples) | 5.14 | 5.22 | 5.01 | 5.02 |
 | open-loop Iq at +/-3 sigma (uA, floor at the clamps) | 100 to 35,368 | 100 to 14,449 | 100 to 62,696 | 100 to 71,633 |
 | trip spread, 3 sigma (%) | 7.46 | 6.22 | 8.28 | 8.65 |
-| output noise at 10 kHz, differential (nV/rtHz, estimate) | 76.3 | 96.2 | 63.5 | 59.8 |
-| integrated output noise, 100 Hz to 100 kHz (uV rms, estimate) | 23.4 | 29.9 | 19.4 | 18.2 |
+| output noise at 10 kHz, differential (nV/rtHz, estimate) | 76.3 | 96.3 | 63.5 | 59.9 |
+| integrated output noise, 100 Hz to 100 kHz (uV rms, estimate) | 23.6 | 30.3 | 19.4 | 18.3 |
 
-Against the runs of a91df86, before the error amplifiers' lead-lag (doc/failures.md), every figure above moved by
-0.01 or less in its last digit but the THD and model_reach_us. The detector's synchroniser of EN adds two clocks
-where EN rises after reset, as in the reach run: model_reach_us moved from 118.5, 123.0, 119.0 and 138.5 us to the
-figures above.
+Against the runs of 25139c8, before Cc1 and Rc1 were resized for the hot corners (doc/failures.md), the THD, the
+loop gain, the phase margin, the unity gain, the noise and model_settle_us moved; every other figure moved by 0.01
+or less in its last digit.
 At tt the model bench took 5.45 CPU-minutes of its children in the whole run of da0338b, most of it the
 transistor THD run with its 10 ns steps.
 
@@ -131,19 +130,18 @@ Model THD, 3 Vpp differential (doc/model_thd_CORNER.csv and .png; every point ra
 
 | corner | 3 kHz | 10 kHz | 30 kHz | 45 kHz | 60 kHz | 0.5 Vpp, 10 kHz | 3.5 Vpp, 10 kHz |
 |---|---|---|---|---|---|---|---|
-| tt | -85.08 | -79.61 | -67.47 | -63.41 | -59.25 | -84.73 | -79.51 |
-| ss_hot | -81.22 | -74.25 | -61.85 | -57.43 | -52.94 | -80.52 | -74.27 |
-| ss_cold | -88.56 | -83.16 | -71.14 | -67.34 | -63.25 | -86.88 | -82.98 |
-| ff_cold | -87.70 | -84.19 | -72.30 | -68.44 | -64.41 | -88.33 | -84.00 |
+| tt | -84.37 | -77.67 | -65.63 | -61.56 | -57.53 | -83.56 | -77.59 |
+| ss_hot | -80.31 | -72.29 | -60.04 | -55.73 | -51.43 | -79.38 | -72.32 |
+| ss_cold | -87.78 | -81.22 | -69.30 | -65.43 | -61.42 | -85.45 | -81.05 |
+| ff_cold | -87.24 | -82.33 | -70.46 | -66.53 | -62.59 | -87.28 | -82.16 |
 
 THD rises by about 25 dB a decade above 10 kHz, as the main loop's gain falls. The model puts THD above -60 dBc
-at 60 kHz at tt (-59.25 dBc) and from 45 kHz at ss_hot (-57.43 dBc). The specification's limit holds at 10 kHz,
-where the worst corner, ss_hot, has 14.2 dB of room on the model and 12.8 dB on transistors.
+from about 51 kHz at tt (-57.53 dBc at 60 kHz) and just above 30 kHz at ss_hot (-60.04 dBc at 30 kHz). The specification's limit
+holds at 10 kHz, where the worst corner, ss_hot, has 12.3 dB of room on the model and 10.9 dB on transistors.
 
 1,000 power-ups at tt with seeded draws of both EAs' offsets, both trips and the output offset (doc/model_powerup.csv
 and .png, seed 1): none failed to converge, the time to within 5% of the final Iq after reset was 26.0 us at the
-median and 98.0 us at most, and the final Iq lay between 185.8 and 216.8 uA (`make model-records` on 25139c8, the
-same figures as before the synchroniser, since EN rises with the reset release there). The transistors' mismatch
+median and 98.0 us at most, and the final Iq lay between 185.8 and 216.8 uA (`make model-records` on 95c40a0). The transistors' mismatch
 run gives 191.25 to 212.75 uA over 30 samples.
 
 ![model THD at tt](model_thd_tt.png)
@@ -152,17 +150,17 @@ run gives 191.25 to 212.75 uA over 30 samples.
 
 ## Planted fault 2
 
-tests/faults/cc1_quarter.patch draws Cc1 at a quarter of its area (36.5 um square, 2 pF). It is the [[fault]]
+tests/faults/cc1_quarter.patch draws Cc1 at a quarter of its area (40.8 um square, 2.5 pF). It is the [[fault]]
 cc1_quarter of signoff/gleq.toml, aimed at the project row pm_tt (the locked row pm at tt alone, so that the
-fault reruns one pm run). On a patched copy at tt:
+fault reruns one pm run). On a patched copy of 95c40a0 at tt (`signoff sim signoff/gleq.toml pm model --corner tt`):
 
 | figure | clean | patched |
 |---|---|---|
-| pm_deg, pm bench, 250 ohm and no load (row pm: at least 55) | 63.03, 75.87 | 29.71, 31.05 |
-| ugf_mhz, pm bench | 0.90, 1.23 | 1.82, 2.55 |
-| model_pm_deg; model_ugf_mhz | 63.52; 0.90 | 29.91; 1.85 |
-| model loop gain at 10 kHz (dB) | 42.08 | 53.95 |
-| thd_model_dbc; thd_tran_dbc; thd_err_db | -79.49; -78.38; -1.11 | -87.67; -89.11; 1.44 |
+| pm_deg, pm bench, 250 ohm and no load (row pm: at least 55) | 74.74, 88.53 | 37.68, 41.91 |
+| ugf_mhz, pm bench | 0.83, 1.20 | 1.66, 2.35 |
+| model_pm_deg; model_ugf_mhz | 75.19; 0.84 | 38.00; 1.69 |
+| model loop gain at 10 kHz (dB) | 40.16 | 52.06 |
+| thd_model_dbc; thd_tran_dbc; thd_err_db | -77.67; -76.59; -1.08 | -87.37; -87.53; 0.16 |
 
-The row pm (and so pm_tt) fails at tt, and the model follows the transistors' margin within 0.2 deg. model_thd stays inside its
+The row pm (and so pm_tt) fails at tt, and the model follows the transistors' margin within 0.4 deg. model_thd stays inside its
 window, so the fault is not aimed at it.
