@@ -112,55 +112,48 @@ thd_spectrum_tt.png) are drawn by `make plots` from the folders of the whole run
 
 ### CI's budget
 
-CPU-minutes of each bench in the final whole run, .ci/run on a clean clone of da0338b pinned to two CPUs
+CPU-minutes of each bench in the final whole run, .ci/run on a clean clone of 78a4239 pinned to two CPUs
 (`env -i PATH=/usr/local/bin:/usr/bin:/bin HOME=<empty> taskset -c 0,1 bash .ci/run`): the sum over its corners
 and samples of each run's time from its folder's files. .ci/run prints this table from the folders of its own
 run (gleq/budget.py). signoff records no CPU time, so each run's time is taken from the first tool log that
 signoff writes in the run's folder to the folder's newest file; with two runs on two CPUs that is close to
 CPU time. The aims are 100 minutes of wall time for .ci/run pinned to two CPUs, and a main phase of at most
-60% of 5b74669's CPU-minutes (the acquisition milestone's budget, not yet met).
+60% of 5b74669's CPU-minutes, both trees run side by side on one machine.
 
 | bench | runs | CPU-minutes | longest run (min) |
 |---|---|---|---|
-| idle (4 corners and 30 samples) | 34 | 160.82 | 8.08 |
-| thd | 4 | 24.24 | 6.67 |
-| reach | 2 | 15.62 | 8.82 |
-| settle | 4 | 14.05 | 3.75 |
-| loop | 4 | 6.66 | 2.24 |
-| model (block runs beside one transistor THD run) | 1 | 5.45 | 5.45 |
-| settle_late | 1 | 4.83 | 4.83 |
-| pm | 4 | 3.75 | 1.25 |
-| core_step (gleq_core.toml) | 4 | 3.43 | 1.03 |
-| flow (OpenROAD, then the kit's DRC) | 1 | 2.73 | 2.73 |
-| core (gleq_core.toml) | 4 | 2.24 | 0.60 |
-| pm_range | 2 | 1.95 | 1.00 |
-| droop | 1 | 1.69 | 1.69 |
-| minimum_loop | 4 | 1.55 | 0.44 |
-| drc (gleq_core.toml) | 1 | 1.03 | 1.03 |
-| logic, dump_loop, clamp_loop, lsu, peak, buf, cells | 21 | 1.55 | 0.48 |
-| main phase | 92 | 251.60 | 122.8 minutes of wall time |
-| tail: the faults check (swap_up_dn 5.11, cc1_quarter 0.84, decode_inverted 0.23, sense_extra_finger 0.04) | 6 | 6.22 | |
+| idle (4 corners and 30 samples) | 34 | 70.55 | 4.17 |
+| thd | 4 | 13.10 | 3.54 |
+| settle | 4 | 9.05 | 2.51 |
+| reach | 2 | 8.57 | 4.46 |
+| pm (4 corners and the 4 pm_hot crossings) | 8 | 4.28 | 0.87 |
+| loop | 4 | 3.64 | 1.59 |
+| model (block runs beside one transistor THD run) | 1 | 3.53 | 3.53 |
+| flow (OpenROAD, then the kit's DRC) | 1 | 2.25 | 2.25 |
+| settle_late | 1 | 2.24 | 2.24 |
+| core_step (gleq_core.toml) | 4 | 1.37 | 0.36 |
+| pm_range | 2 | 1.10 | 0.58 |
+| minimum_loop | 4 | 1.02 | 0.32 |
+| core (gleq_core.toml) | 4 | 0.99 | 0.26 |
+| droop | 1 | 0.61 | 0.61 |
+| drc (gleq_core.toml) | 1 | 0.28 | 0.28 |
+| dump_loop, clamp_loop, logic, lsu, peak, buf, cells | 21 | 0.80 | 0.18 |
+| main phase | 96 | 123.38 | 60.4 minutes of wall time |
+| tail: the faults check (swap_up_dn 2.40, cc1_quarter 0.53, decode_inverted 0.17, sense_extra_finger 0.02) | 6 | 3.11 | |
 
-That run took 140 min 35 s of wall time (bash's count: 267.6 CPU-minutes of user time), `make driver` 12 min 1
-s of it, with SIGNOFF PASS on both configurations and no run stopped; it exited 1 from a fault in .ci/run's
-last print, since mended. The mended tree, .ci/run on a clean clone of 712802a unpinned on 8 cores, took 48 min
-57 s (`make driver` 6 min 35 s), with a main phase of 282.91 CPU-minutes in 37.7 minutes of wall time, a tail of
-5.30, SIGNOFF PASS on both configurations, no run stopped, and exit 0. Both aims are missed: 100 minutes
-pinned, and 60% of 5b74669's main phase. CI's own machine, on the same tree with that print still broken, printed a main phase of 312.11 CPU-minutes in 42.3
-minutes of wall time and 56 min 10 s in all (`issues ci`). The co-simulated benches take steps of 10 ns at
-most, which ended the runs that stopped (doc/failures.md) and costs their time: the run of 45b07ef with 50 ns
-printed a main phase of 195.3 CPU-minutes and 3 of its 45 co-simulated runs stopped. A settled run takes the
-most extra time; a mismatch sample whose pump works to the end, the least. signoff dispatches runs in the order
-of the rows, locked rows first. The cuts made before: a digital clock in place of a sine on an analog node,
-phase margins by AC instead of tones, 120 us idle runs, a 60 us idle part in thd, one reach run at each corner,
-xtrtol 7, faults aimed at rows held at tt alone and run side by side, the configurations run side by side, and
-the sizing tables built beside the tests. Shorter idle runs do not serve yet: with 100 us runs (window 80 to 100
-us) mismatch sample 7 was still acquiring and read 362.5 uA.
-
-After the outer Miller loop was resized (Cc1 10 pF, Rc1 14.6 kohm), .ci/run on a clean clone of 95c40a0, unpinned
-on 8 cores, took 28 min 41 s, with a main phase of 163.13 CPU-minutes in 21.9 minutes of wall time (idle 97.86,
-thd 18.23, settle 10.64, reach 10.55, pm 5.45 with the four pm_hot runs), a tail of 3.19, SIGNOFF PASS on both
-configurations and no run stopped. No pinned run of that tree was made.
+That run took 66 min 49 s of wall time (bash's count: 128.9 CPU-minutes of user time), `make driver` 3 min 46
+s of it, with SIGNOFF PASS on both configurations, no run stopped and exit 0, so the aim of 100 minutes is met.
+The same tree unpinned on 8 cores took 21 min 56 s, with a main phase of 118.86 CPU-minutes in 15.7 minutes of
+wall time. The tree before the outer Miller loop was resized (da0338b) took 140 min 35 s pinned, with a main phase
+of 251.6 CPU-minutes (idle 160.82, thd 24.24, reach 15.62, settle 14.05); the drop came with Cc1 at 10 pF and Rc1
+at 14.6 kohm, and its cause within the runs was not isolated. The aim against 5b74669 is not measured: 5b74669
+was not run beside this tree. The co-simulated benches take steps of 10 ns at most, which ended the runs that
+stopped (doc/failures.md): the run of 45b07ef with 50 ns steps stopped 3 of its 45 co-simulated runs. signoff
+dispatches runs in the order of the rows, locked rows first. The cuts made before: a digital clock in place of a
+sine on an analog node, phase margins by AC instead of tones, 120 us idle runs, a 60 us idle part in thd, one
+reach run at each corner, xtrtol 7, faults aimed at rows held at tt alone and run side by side, the
+configurations run side by side, and the sizing tables built beside the tests. Shorter idle runs do not serve
+yet: with 100 us runs (window 80 to 100 us) mismatch sample 7 was still acquiring and read 362.5 uA.
 
 ## Known problems
 
@@ -171,8 +164,9 @@ configurations and no run stopped. No pinned run of that tree was made.
   benches/half_ac.inc starts out, s and v1 at VAG.
 - The model puts THD above -60 dBc from about 51 kHz at tt and 30 kHz at ss_hot (doc/model.md); the
   specification's limit is at 10 kHz.
-- CI's wall time and CPU budget are missed (listed as ci_time): .ci/run pinned to two CPUs took 140 min 35 s on
-  a clean clone of da0338b against 100 minutes, with a main phase of 251.6 CPU-minutes (the budget above).
+- CI's CPU budget against 5b74669 is not measured (listed as ci_time): .ci/run pinned to two CPUs took 66 min 49 s
+  on a clean clone of 78a4239, with a main phase of 123.38 CPU-minutes (the budget above), but 5b74669 was not
+  run beside it.
 - A comparator's turnover can still send the solver's iterates away inside one 10 ns step: the probe saw one such
   attempt (380 V, cut back and recovered) in the idle runs of mismatch samples 15 to 18, and none at a
   comparator in samples 1 to 7 with 10 ns steps and the earlier shifters (doc/failures.md). The whole run has no stop; the margin is not proven.

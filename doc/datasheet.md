@@ -200,5 +200,5 @@ Layout of gleq_core (doc/gleq_core.md) and the routed gleq_pd_pair (flow/run.sh)
 
 ## Limits not met
 
-None of the specification's limits. signoff/pending lists only CI's wall time on two CPUs, a figure of the
-project's own.
+None of the specification's limits. signoff/pending lists only CI's CPU budget against an earlier tree, a
+figure of the project's own, which has not been measured side by side.
