@@ -429,8 +429,9 @@ Each entry is a failure met while designing GLEQ: what was seen, why, and what w
   10 kHz: THD at ss_hot -70.90 dBc against -72.83 before.
 
 ## Operating points of the AC benches at ss_cold
-- Symptom: with four of the eight Miller sizes above, the loop bench at ss_cold stopped ("Transient op failed,
-  timestep too small"), with HOLD 0.3 V below its preset and no load.
+- Symptom: four of the nine Miller sizes that ran the loop bench (14.6 kohm with 9 and with 10 pF, 16.6 kohm
+  with 9 pF, 13.0 kohm with 11 pF) stopped it at ss_cold ("Transient op failed, timestep too small"), with HOLD
+  0.3 V below its preset and no load.
 - Cause: from ngspice's zero start, Newton, gmin stepping and source stepping all failed at ss_cold, and the
   transient fallback, which starts from zero with the supplies on, stopped. Whether it did depended on the sizes.
   With a supply ramp in the fallback (`optran 1 1 1 10n 20u 10u`) it ran, but to a state with Iq near 9 uA.
